@@ -1,0 +1,70 @@
+loopback: whole chain with its logic; RX gain at 2.45 GHz, then DET with the loopback off and on
+* Runs in about 4 minutes at one corner on one core.
+* Trapezoidal integration at steps of up to 50 ps: gear's damping would take 0.7 dB off the tone.
+* These steps still read about 0.3 dB low against AC, alike for the bench's gain and the
+* amplitude that the detector sees, so the tracking is not moved by it.
+.include ../spice/huia_front.spice
+.include ../spice/lna_core.spice
+.include $ROOT/build/ctrl/huia_ctrl.spice
+.option method=trap
+.include chain.inc
+.include search_copy.inc
+
+xdut ant tx rx det mode0 mode1 tune0 tune1 tune2 clk rst_n vdd 0 huia_front
+
+* ANT: -50 dBm (2 mV EMF) while the chain is in RX, then the tester's 50 ohm alone
+* TX: the PA's -10 dBm (0.2 V EMF) once the logic holds TEST
+* timeline (ns): RX from 109, ANT tone 115 to 160, TEST_OFF from 297 with the TX tone from 290,
+* DET read from 530 to 550, MODE to TEST_ON at 555.6, TEST_ON from 609, DET read from 840 to 860
+.param ant_on=115n ant_off=160n tx_on=290n mode_on=555.6n
+vant ant_ac 0 dc 0 ac 1
+bant ant_src ant_ac v = 2m*sin(6.283185307*2.45g*time)*(time > {ant_on})*(time < {ant_off})
+vtx tx_ac 0 dc 0
+btx tx_src tx_ac v = 0.2*sin(6.283185307*2.45g*time)*(time > {tx_on})
+
+* 32 MHz clock, reset and mode through kit buffers; MODE moves half a cycle after an edge
+vclk clk_in 0 dc 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
+vrst rst_in 0 dc 0 pwl(0 0 40n 0 40.1n {vdd})
+vmode0 mode0_in 0 dc 0 pwl(0 0 {mode_on} 0 {mode_on+0.1n} {vdd})
+vmode1 mode1_in 0 dc 0 pwl(0 0 165.6n 0 165.7n {vdd})
+xclk clk clk_in vdrv 0 sg13g2_buf_4
+xrst rst_n rst_in vdrv 0 sg13g2_buf_1
+xmode0 mode0 mode0_in vdrv 0 sg13g2_buf_1
+xmode1 mode1 mode1_in vdrv 0 sg13g2_buf_1
+
+.control
+save v(search_rx) v(rx) v(ant_src) v(det) v(xdut.grx) v(xdut.grxsh) v(xdut.glb) v(xdut.det_en)
+
+* trim search on the logic-free copy, since the logic sits in reset at the operating point
+let code = 0
+let best = -1
+let best_gain = 0
+while code < 8
+  alterparam code = $&code
+  reset
+  ac lin 1 2.45g 2.45g
+  let gain_now = mag(v(search_rx))
+  set gain_text = "$&gain_now"
+  setplot const
+  let gain_code = $gain_text
+  if gain_code > best_gain
+    let best_gain = gain_code
+    let best = code
+  end
+  let code = code + 1
+end
+echo "code = $&best"
+let search_gain_db = db(2*best_gain)
+echo "search_gain_db = $&search_gain_db"
+
+alterparam code = $&best
+reset
+alter @vsearch[dc] = 0
+tran 10p 860n 0 50p
+meas tran rx_gate_v find v(xdut.grx) at=160n
+meas tran lb_gate_off_v find v(xdut.glb) at=550n
+meas tran lb_gate_on_v find v(xdut.glb) at=860n
+meas tran det_en_v find v(xdut.det_en) at=550n
+wrdata loopback.txt v(rx) v(ant_src) v(det)
+.endc
+.end

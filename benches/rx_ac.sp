@@ -1,0 +1,83 @@
+rx_ac: whole chain in RX mode, trim search, band gain, match and tank
+* Runs in about 20 s at one corner on one core.
+.include ../spice/huia_front.spice
+.include ../spice/lna_core.spice
+.include chain.inc
+.include rx_mode.inc
+
+xdut ant tx rx det tune0 tune1 tune2 gtx gtxsh grx grxsh glb den vdd 0 huia_rf
+vant ant_src 0 dc 0 ac 1
+vtx tx_src 0 dc 0
+itank 0 xdut.xcore.tank dc 0 ac 0
+
+.control
+save v(ant) v(rx) v(xdut.xcore.tank)
+
+* trim search: the code with the largest gain at 2.45 GHz
+let code = 0
+let best = -1
+let best_gain = 0
+while code < 8
+  alterparam code = $&code
+  reset
+  ac lin 331 1.2g 4.5g
+  set file = code{$&code}.txt
+  wrdata $file v(rx) v(ant)
+  ac lin 1 2.45g 2.45g
+  let gain_now = mag(v(rx))
+  set gain_text = "$&gain_now"
+  setplot const
+  let gain_code = $gain_text
+  if gain_code > best_gain
+    let best_gain = gain_code
+    let best = code
+  end
+  let code = code + 1
+end
+echo "code = $&best"
+echo $&best > pick.txt
+
+* band and tank at the picked code
+alterparam code = $&best
+reset
+ac lin 17 2.40g 2.48g
+wrdata band.txt v(rx) v(ant)
+alter @vant[acmag] = 0
+alter @itank[acmag] = 1
+ac lin 331 1.2g 4.5g
+wrdata tank.txt v(xdut.xcore.tank)
+
+* operating point of every device of the LNA core and the bias cell at the picked code
+op
+set devices = ( )
+* lna_input
+set devices = ( $devices n.xdut.xcore.xinput.xmcg.nsg13_lv_nmos )
+* gyrator
+set devices = ( $devices n.xdut.xcore.xgyrator.xmref.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmcb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmcas.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xm1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b1.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xm1b2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmsw0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmsw1.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmsw2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmpx.nsg13_lv_pmos n.xdut.xcore.xgyrator.xma.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmt.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmtb0.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmtb1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmtb2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst0.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmst1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst2.nsg13_lv_nmos )
+* buffer
+set devices = ( $devices n.xdut.xcore.xbuffer.xmf.nsg13_lv_nmos n.xdut.xcore.xbuffer.xmb.nsg13_lv_nmos n.xdut.xcore.xbuffer.xms.nsg13_lv_nmos )
+* bias_cgm
+set devices = ( $devices n.xdut.xbias.xm1.nsg13_lv_nmos n.xdut.xbias.xm2.nsg13_lv_nmos n.xdut.xbias.xm3.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xm4.nsg13_lv_pmos n.xdut.xbias.xm5.nsg13_lv_pmos n.xdut.xbias.xm6.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xm7.nsg13_lv_pmos n.xdut.xbias.xms1.nsg13_lv_nmos n.xdut.xbias.xmsn.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xmsp.nsg13_lv_pmos n.xdut.xbias.xmq.nsg13_lv_pmos n.xdut.xbias.xmqn.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xmt.nsg13_lv_pmos n.xdut.xbias.xma.nsg13_lv_pmos n.xdut.xbias.xmb.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xmla.nsg13_lv_nmos n.xdut.xbias.xmlb.nsg13_lv_nmos n.xdut.xbias.xmn2.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xmpd.nsg13_lv_pmos n.xdut.xbias.xmp.nsg13_lv_pmos n.xdut.xbias.xmd.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xmpr.nsg13_lv_pmos n.xdut.xbias.xmr.nsg13_lv_nmos )
+foreach dev $devices
+  let vds = @{$dev}[vds]
+  let vdsat = @{$dev}[vdss]
+  let vgs = @{$dev}[vgs]
+  let vth = @{$dev}[vth]
+  let ids = @{$dev}[ids]
+  echo "$dev $&vds $&vdsat $&vgs $&vth $&ids" >> op.txt
+end
+.endc
+.end

@@ -1,0 +1,90 @@
+startup: whole chain powered from 0 V by ramps of 10 ns, 10 us and 10 ms, against a forced start
+* Runs in about 1 minute at one corner on one core.
+.include ../spice/huia_front.spice
+.include ../spice/lna_core.spice
+.include $ROOT/build/ctrl/huia_ctrl.spice
+.param tramp=10n
+
+* ramped chain; its logic is held in reset by kit buffers on the same supply
+vramp ramp 0 pwl(0 0 {tramp} {vdd} 1 {vdd})
+xramped ant1 tx1 rx1 det1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 ramp 0 huia_front
+xlow1 lo1 0 ramp 0 sg13g2_buf_1
+rant1 ant1 0 50
+rtx1 tx1 0 50
+crx1 rx1 0 150f
+rrx1 rx1 0 2k
+cdet1 det1 0 1p
+rdet1 det1 0 1meg
+
+* forced chain: steady supply, the bias loop and its start-up latch set running by .ic
+vsteady steady 0 {vdd}
+xforced ant2 tx2 rx2 det2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 steady 0 huia_front
+xlow2 lo2 0 steady 0 sg13g2_buf_1
+rant2 ant2 0 50
+rtx2 tx2 0 50
+crx2 rx2 0 150f
+rrx2 rx2 0 2k
+cdet2 det2 0 1p
+rdet2 det2 0 1meg
+.ic v(xforced.xrf.xbias.nb)=0.5 v(xforced.xrf.xbias.pb)={vdd-0.6} v(xforced.xrf.xbias.s)=0 v(xforced.xrf.xbias.q)={vdd}
+
+.control
+save v(xramped.xrf.xbias.nr) v(xforced.xrf.xbias.nr) v(xramped.xrf.xbias.rs) v(xforced.xrf.xbias.rs)
+let worst = 0
+let slowest = 0
+foreach ramp 10n 10u 10m
+  alterparam tramp = $ramp
+  reset
+  if $ramp eq 10n
+    tran 2n 3u
+  end
+  if $ramp eq 10u
+    tran 20n 15u
+  end
+  if $ramp eq 10m
+    tran 5u 10.01m
+  end
+
+  * core current by the drop across the beta multiplier's resistor, CG current by the replica's
+  let last = length(time) - 1
+  let core = v(xramped.xrf.xbias.nr)[last]
+  let core_ref = v(xforced.xrf.xbias.nr)[last]
+  let replica = v(xramped.xrf.xbias.rs)[last]
+  let replica_ref = v(xforced.xrf.xbias.rs)[last]
+  let err_core = 100 * abs(core - core_ref) / core_ref
+  let err_replica = 100 * abs(replica - replica_ref) / replica_ref
+  let err = err_core
+  if err_replica > err
+    let err = err_replica
+  end
+
+  * start-up time: from the end of the ramp to 95 % of the forced core current
+  let above = v(xramped.xrf.xbias.nr) ge 0.95 * core_ref
+  let candidates = time + (1 - above) * 1
+  let t_on = vecmin(candidates) - $ramp
+  if t_on < 0
+    let t_on = 0
+  end
+  if vecmin(candidates) > time[last]
+    let t_on = time[last] - $ramp
+    echo "ramp $ramp: core current never reached 95 % of the forced start"
+  end
+  echo "ramp $ramp: err_core $&err_core %, err_replica $&err_replica %, t_on $&t_on s"
+  set err_text = "$&err"
+  set t_on_text = "$&t_on"
+  setplot const
+  let err_now = $err_text
+  let t_on_now = $t_on_text
+  if err_now > worst
+    let worst = err_now
+  end
+  if t_on_now > slowest
+    let slowest = t_on_now
+  end
+end
+let err_pct = worst
+let t_start_us = slowest * 1e6
+echo "err_pct = $&err_pct"
+echo "t_start_us = $&t_start_us"
+.endc
+.end
