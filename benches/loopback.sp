@@ -1,24 +1,25 @@
 loopback: whole chain with its logic; RX gain at 2.45 GHz, then DET with the loopback off and on
-* Runs in about 4 minutes at one corner on one core.
-* Trapezoidal integration at steps of up to 50 ps: gear's damping would take 0.7 dB off the tone.
-* These steps still read about 0.3 dB low against AC, alike for the bench's gain and the
-* amplitude that the detector sees, so the tracking is not moved by it.
+* Runs in about 5 minutes at one corner on one core.
+* Trapezoidal integration with a tight truncation error: gear's damping, or the steps that the
+* default error allows on a small tone, take 0.3 to 0.9 dB off the tone against AC.
 .include ../spice/huia_front.spice
 .include ../spice/lna_core.spice
 .include $ROOT/build/ctrl/huia_ctrl.spice
-.option method=trap
+.option method=trap trtol=2
 .include chain.inc
 .include search_copy.inc
 
 xdut ant tx rx det mode0 mode1 tune0 tune1 tune2 clk rst_n vdd 0 huia_front
 
-* ANT: -50 dBm (2 mV EMF) while the chain is in RX, then the tester's 50 ohm alone
+* ANT: -40 dBm (6.32 mV EMF), the level that the loopback gives RXS, while the chain is in RX,
+* then the tester's 50 ohm alone
 * TX: the PA's -10 dBm (0.2 V EMF) once the logic holds TEST
-* timeline (ns): RX from 109, ANT tone 115 to 160, TEST_OFF from 297 with the TX tone from 290,
-* DET read from 530 to 550, MODE to TEST_ON at 555.6, TEST_ON from 609, DET read from 840 to 860
-.param ant_on=115n ant_off=160n tx_on=290n mode_on=555.6n
+* timeline (ns): RX from 109 with the ANT tone from 115 to 160, TEST_OFF from 297, where DET
+* powers up, the TX tone from 680, DET read from 690 to 710, MODE to TEST_ON at 718.75,
+* TEST_ON from 766, DET read from 875 to 895, when it has settled to within about 4 %
+.param ant_on=115n ant_off=160n tx_on=680n mode_on=718.75n
 vant ant_ac 0 dc 0 ac 1
-bant ant_src ant_ac v = 2m*sin(6.283185307*2.45g*time)*(time > {ant_on})*(time < {ant_off})
+bant ant_src ant_ac v = 6.32m*sin(6.283185307*2.45g*time)*(time > {ant_on})*(time < {ant_off})
 vtx tx_ac 0 dc 0
 btx tx_src tx_ac v = 0.2*sin(6.283185307*2.45g*time)*(time > {tx_on})
 
@@ -33,7 +34,7 @@ xmode0 mode0 mode0_in vdrv 0 sg13g2_buf_1
 xmode1 mode1 mode1_in vdrv 0 sg13g2_buf_1
 
 .control
-save v(search_rx) v(rx) v(ant_src) v(det) v(xdut.grx) v(xdut.grxsh) v(xdut.glb) v(xdut.det_en)
+save v(search_rx) v(rx) v(ant_src) v(det) v(xdut.grx) v(xdut.grxsh) v(xdut.glb) v(xdut.gtxsh) v(xdut.det_en)
 
 * trim search on the logic-free copy, since the logic sits in reset at the operating point
 let code = 0
@@ -60,11 +61,14 @@ echo "search_gain_db = $&search_gain_db"
 alterparam code = $&best
 reset
 alter @vsearch[dc] = 0
-tran 10p 860n 0 50p
+tran 10p 895n 0 1n
 meas tran rx_gate_v find v(xdut.grx) at=160n
-meas tran lb_gate_off_v find v(xdut.glb) at=550n
-meas tran lb_gate_on_v find v(xdut.glb) at=860n
-meas tran det_en_v find v(xdut.det_en) at=550n
+meas tran lb_gate_off_v find v(xdut.glb) at=710n
+meas tran lb_gate_on_v find v(xdut.glb) at=895n
+meas tran det_en_v find v(xdut.det_en) at=710n
+* the logic's reset and test-state sequences as the switch sees them
+meas tran det_en_reset_v find v(xdut.det_en) at=30n
+meas tran txsh_test_max_v max v(xdut.gtxsh) from=700n to=895n
 wrdata loopback.txt v(rx) v(ant_src) v(det)
 .endc
 .end

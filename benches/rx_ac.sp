@@ -11,7 +11,7 @@ vtx tx_src 0 dc 0
 itank 0 xdut.xcore.tank dc 0 ac 0
 
 .control
-save v(ant) v(rx) v(xdut.xcore.tank)
+save v(ant) v(rx) v(xdut.xcore.tank) v(vdd) v(xdut.vgcg)
 
 * trim search: the code with the largest gain at 2.45 GHz
 let code = 0
@@ -49,6 +49,12 @@ wrdata tank.txt v(xdut.xcore.tank)
 
 * operating point of every device of the LNA core and the bias cell at the picked code
 op
+let tank_dc_v = v(xdut.xcore.tank)
+let feed_drop_v = v(vdd) - v(xdut.xcore.tank)
+let vgcg_v = v(xdut.vgcg)
+echo "tank_dc_v = $&tank_dc_v"
+echo "feed_drop_v = $&feed_drop_v"
+echo "vgcg_v = $&vgcg_v"
 set devices = ( )
 * lna_input
 set devices = ( $devices n.xdut.xcore.xinput.xmcg.nsg13_lv_nmos )

@@ -85,9 +85,11 @@ First review
      - high
      - Reset clears the detector enable. Between the test states Mrxsh opens and Mlb
        closes one cycle later, with Mtxsh held off.
-     - The loopback and rx_tran benches run through the logic at transistor level. The
-       logic's own bench (``ctrl_tb.unknown_outputs``) is not built yet and is listed
-       in ``signoff/pending``.
+     - The loopback bench runs through the logic at transistor level and prints
+       ``det_en_reset_v`` (the enable during reset) and ``txsh_test_max_v`` (Mtxsh's gate
+       from TEST_OFF through the move to TEST_ON), held by the project's rows
+       ``det_off_at_reset`` and ``txsh_off_in_test``. The logic's own Icarus bench
+       (``ctrl_tb.unknown_outputs``) is not built yet and is listed in ``signoff/pending``.
 
 Second review
 -------------

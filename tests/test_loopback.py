@@ -8,11 +8,11 @@ FREQUENCY = loopback.FREQUENCY_HZ
 
 
 def chain_record(gain, det_off, det_on):
-    time = np.linspace(0, 860e-9, 172001)
+    time = np.linspace(0, 895e-9, 179001)
     gate = (time > 115e-9) & (time < 160e-9)
     emf = gate * 2e-3 * np.sin(2 * np.pi * FREQUENCY * time)
     rx = 0.35 + gate * gain * 1e-3 * np.sin(2 * np.pi * FREQUENCY * time + 1.0)
-    det = np.where(time < 700e-9, det_off, det_on) + 1e-4 * np.sin(2 * np.pi * 2 * FREQUENCY * time)
+    det = np.where(time < 800e-9, det_off, det_on) + 1e-4 * np.sin(2 * np.pi * 2 * FREQUENCY * time)
     return time, emf, rx, det
 
 

@@ -48,6 +48,43 @@ noise factor and the gyrator about 2.5. The plan's gyrator term, 4γ·Rs·(gm2 +
 leaves out the X-node load device, the largest gyrator source. This needs a change of
 architecture, and the row stays in `signoff/pending`.
 
+## Bias cell
+
+**Replica amplifier latched to a rail.** Its inputs were swapped, which made the loop
+positive. The inputs were exchanged.
+
+**12 % error in the CG current at ff_cold.** The one-stage amplifier's output sat high, so
+one input device went into triode. A second stage, MN2, matched to MLA's current density,
+brings the error under 1 mV.
+
+**Slow start after a fast ramp.** With the 10 ns ramp the start-up latch powered up in its
+running state, and the cell took 1.95 us to start at ss_cold. CS and CQ now set the latch's
+power-up state, and the cell starts within 18 ns.
+
+**A cut start-up branch is not seen.** With K = 4 the beta multiplier's loop gain near zero
+current is above one, so the core starts from leakage at every corner and ramp, and a
+start-up device with its gate tied off changes no figure. The cell is left as it is, and the
+planted fault is a start-up device that clamps NB instead of feeding it.
+
+**CG current and interface.** The replica was first sized for 40 fingers and a 130 ohm source
+resistor, while the CG stage was built with 80 fingers and 190 ohm, so the tank's DC level sat
+low at ss_cold. RV and RR are now 80 × 190 ohm and VR is 0.19·VDD, which sets the CG current to
+about 1.2 mA at tt.
+
+## Detector
+
+**Readout gain far too low.** With the detector gates at VDD, the readout pair had only 0.06 V
+across it and a gain of 3.6. Wider pMOS loads and the gates at 0.9·VDD fixed it.
+
+**Too little swing at ss_hot.** The coupling capacitor was raised to 0.15 pF, the readout
+gained ×4 mirrors, and DET's load is now 71 kohm with the pad.
+
+**Reported gain moves with temperature (open).** The DET change goes as
+I_readout·R_L/(n²·UT²). Cancelling it needs a readout current rising as T², but the
+constant-gm current rises only about as T^1.1 in this kit, and n² adds to the slope because
+the pair's body sits at VSS. On its own block bench the reported gain moves -1.5 to +1.4 dB
+against tt over the corners. A PTAT² readout bias would fix it and is not built.
+
 ## Whole chain
 
 **Trim search in the logic's reset state picked the wrong code.** The first rx_tran deck
@@ -56,3 +93,13 @@ the switch's leakage into RXS scales every code alike. It picked code 3 where th
 search picks 4, and the transient gain came out 9.1 dB. The search now runs on a logic-free
 copy of the RF chain in the same deck, held in RX by kit buffers and unpowered during the
 transient.
+
+**Gear integration damps the tone.** With the kit's `method=gear`, rx_tran read 9.1 dB at
+50 ps steps and 12.1 dB at 25 ps, against 12.8 dB from AC at the same code. Gear's numerical
+damping takes amplitude off a 2.45 GHz tone at these steps. The transient RF benches use
+trapezoidal integration with a tight truncation error, which reads within 0.2 dB of AC.
+
+**The loopback bench ran for 11 minutes.** Its first timeline kept the TX tone on from the
+move into TEST_OFF, so the whole power-up of the detector (about 300 ns) ran at RF steps. The
+TX tone now starts once DET has settled from power-up, which the tester's sequence allows,
+and the bench runs in about 5 minutes.
