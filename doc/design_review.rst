@@ -94,8 +94,11 @@ First review
 Second review
 -------------
 
-The second reading of the plan and the specification found four more cases. Each was
-checked with the shortest simulation that would show it where the part exists.
+A second reading of the plan and the specification found four more cases, worked by hand.
+The gyrator without a cascode on gm1 was simulated on its own bench and lost about 2 dB of
+gain, as DR-10 predicts. For DR-11 the fixed bias scheme was simulated at the four corners;
+the failing scheme was not. The detector's DET change of DR-13 was simulated on its block
+bench and is now held in the loopback bench. DR-12 needs the drawn core.
 
 .. list-table::
    :header-rows: 1

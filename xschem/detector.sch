@@ -73,7 +73,7 @@ C {lab_pin.sym} 0 570 0 0 {name=l34 lab=VB}
 C {lab_pin.sym} 0 630 0 0 {name=l35 lab=G4}
 T {RG4: 50 kohm gate bias} -60 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RV1 w=0.5u l=38.57u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 570 0 0 {name=l36 lab=VDD}
+C {lab_pin.sym} 300 570 0 0 {name=l36 lab=VBT}
 C {lab_pin.sym} 300 630 0 0 {name=l37 lab=VB}
 T {RV1: 20 kohm, VB = 0.9 VDD keeps the readout pair saturated at ss_hot} 240 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RV2 w=0.5u l=349.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -210,3 +210,52 @@ C {sg13g2_pr/cap_cpara.sym} 600 1800 0 0 {name=CWG1 model=cparasitic C=2f spicep
 C {lab_pin.sym} 600 1770 0 0 {name=l120 lab=G1}
 C {lab_pin.sym} 600 1830 0 0 {name=l121 lab=VSS}
 T {CWG1: G1 wire} 540 1860 0 0 0.15 0.15 {}
+T {While EN is low every node below is held, so the disabled detector has no floating node and draws no current.} -60 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MVT l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 0 {name=l_mvt_d lab=VBT}
+C {lab_pin.sym} -20 2100 0 1 {name=l_mvt_g lab=ENB}
+C {lab_pin.sym} 20 2070 0 0 {name=l_mvt_s lab=VDD}
+C {lab_pin.sym} 20 2100 0 0 {name=l_mvt_b lab=VDD}
+T {MVT: opens the VB divider's top while EN is low, 0.3 kohm on against RV1} -60 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2100 0 0 {name=MVBD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2070 0 0 {name=l_mvbd_d lab=VB}
+C {lab_pin.sym} 280 2100 0 1 {name=l_mvbd_g lab=ENB}
+C {lab_pin.sym} 320 2130 0 0 {name=l_mvbd_s lab=VSS}
+C {lab_pin.sym} 320 2100 0 0 {name=l_mvbd_b lab=VSS}
+T {MVBD: holds VB and the pair gates low while EN is low} 240 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2100 0 0 {name=MSPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2070 0 0 {name=l_mspd_d lab=SP}
+C {lab_pin.sym} 580 2100 0 1 {name=l_mspd_g lab=ENB}
+C {lab_pin.sym} 620 2130 0 0 {name=l_mspd_s lab=VSS}
+C {lab_pin.sym} 620 2100 0 0 {name=l_mspd_b lab=VSS}
+T {MSPD: holds SP low while EN is low} 540 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2100 0 0 {name=MSRD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2070 0 0 {name=l_msrd_d lab=SR}
+C {lab_pin.sym} 880 2100 0 1 {name=l_msrd_g lab=ENB}
+C {lab_pin.sym} 920 2130 0 0 {name=l_msrd_s lab=VSS}
+C {lab_pin.sym} 920 2100 0 0 {name=l_msrd_b lab=VSS}
+T {MSRD: holds SR low, as MSPD} 840 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MTOD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 0 {name=l_mtod_d lab=TO}
+C {lab_pin.sym} 1180 2100 0 1 {name=l_mtod_g lab=ENB}
+C {lab_pin.sym} 1220 2130 0 0 {name=l_mtod_s lab=VSS}
+C {lab_pin.sym} 1220 2100 0 0 {name=l_mtod_b lab=VSS}
+T {MTOD: holds the readout tail node low while EN is low} 1140 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2100 0 0 {name=MNMD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2070 0 0 {name=l_mnmd_d lab=NM}
+C {lab_pin.sym} 1480 2100 0 1 {name=l_mnmd_g lab=ENB}
+C {lab_pin.sym} 1520 2130 0 0 {name=l_mnmd_s lab=VSS}
+C {lab_pin.sym} 1520 2100 0 0 {name=l_mnmd_b lab=VSS}
+T {MNMD: holds NM and MNO's gate low while EN is low} 1440 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 0 {name=l_mpu1_d lab=PA1}
+C {lab_pin.sym} -20 2400 0 1 {name=l_mpu1_g lab=EN}
+C {lab_pin.sym} 20 2370 0 0 {name=l_mpu1_s lab=VDD}
+C {lab_pin.sym} 20 2400 0 0 {name=l_mpu1_b lab=VDD}
+T {MPU1: holds PA1 at VDD, so MPO1 is off, while EN is low} -60 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=MPU2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2430 0 0 {name=l_mpu2_d lab=PA2}
+C {lab_pin.sym} 280 2400 0 1 {name=l_mpu2_g lab=EN}
+C {lab_pin.sym} 320 2370 0 0 {name=l_mpu2_s lab=VDD}
+C {lab_pin.sym} 320 2400 0 0 {name=l_mpu2_b lab=VDD}
+T {MPU2: holds PA2 at VDD, as MPU1} 240 2460 0 0 0.15 0.15 {}

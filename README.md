@@ -24,6 +24,37 @@ at the DET pad.
 
 RESULTS_TABLE
 
+## Ports and modes
+
+| Port | Direction | Description |
+|---|---|---|
+| ANT | inout | Antenna pad, 50 ohm, DC at 0 V |
+| TX | input | PA output, 50 ohm, up to 0 dBm in TX mode and -10 dBm in test mode |
+| RX | output | To the mixer input, 150 fF in parallel with 2 kohm |
+| DET | output | Detector output to the test pad, loaded by 1 pF and 1 Mohm |
+| MODE[1:0] | input | 00 RX, 01 TX, 10 test with the loopback off, 11 test with the loopback on |
+| TUNE[2:0] | input | Gyrator bias code, static; code 7 gives the highest f0 |
+| CLK | input | 32 MHz system clock |
+| RST_N | input | Asynchronous reset, low active |
+| VDD, VSS | supply | 1.2 V, 1.08 to 1.32 V |
+
+| State | Mtx | Mtxsh | Mrx | Mrxsh | Mlb | Detector |
+|---|---|---|---|---|---|---|
+| RX | off | on | on | off | off | off |
+| TX | on | off | off | on | off | off |
+| TEST, loopback off | off | off | off | on | off | on |
+| TEST, loopback on | off | off | off | off | on | on |
+| ISOLATE | off | on | off | on | off | off |
+
+Reset enters ISOLATE with the detector off. A move between RX, TX and test opens every switch
+for one cycle, holds ISOLATE for two cycles and opens every switch for one more cycle. A move
+between the two test states keeps the PA's load: Mrxsh opens, and Mlb closes one cycle later
+(or the reverse), with Mtxsh held off. MODE is taken as synchronous to CLK.
+
+In test mode the tester reads DET with the loopback off and then on. The change goes as the
+square of the chain's gain, and the reported gain is 10·log10 of the change in volts plus the
+constant in `meas/detector_scale.txt`, fixed once at tt and 27 C by `make detector-scale`.
+
 ## Building and testing
 
 The project needs the tools of this machine's image on PATH: `signoff`, `xschem`, `ngspice`,
