@@ -1,5 +1,5 @@
 lna_p1db: LNA core with its bias cell from a 50 ohm source at RXS, input 1 dB compression at 2.45 GHz
-* Runs in about 1 minute at one corner on one core.
+* Runs in about 25 s at one corner on one core.
 .include ../spice/lna_core.spice
 
 xcore rxs rx vgcg igyr ibuf tune0 tune1 tune2 vdd 0 lna_core

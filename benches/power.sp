@@ -1,5 +1,5 @@
 power: whole chain with its logic in test mode with the loopback on, supply power from a transient
-* Runs in about 1 minute at one corner on one core.
+* Runs in about 20 s at one corner on one core.
 .include ../spice/huia_front.spice
 .include ../spice/lna_core.spice
 .include $ROOT/build/ctrl/huia_ctrl.spice

@@ -1,5 +1,5 @@
 rx_ac: whole chain in RX mode, trim search, band gain, match and tank
-* Runs in about 20 s at one corner on one core.
+* Runs in about 25 s at one corner on one core.
 .include ../spice/huia_front.spice
 .include ../spice/lna_core.spice
 .include chain.inc

@@ -1,5 +1,5 @@
 rx_kstab: whole chain in RX mode, Rollett K from ANT to RX at every code
-* Runs in about 15 s at one corner on one core.
+* Runs in about 5 s at one corner on one core.
 .include ../spice/huia_front.spice
 .include ../spice/lna_core.spice
 .include chain.inc

@@ -1,5 +1,5 @@
 rx_noise: whole chain in RX mode, noise figure at 2.45 GHz after trim
-* Runs in about 10 s at one corner on one core.
+* Runs in about 5 s at one corner on one core.
 .include ../spice/huia_front.spice
 .include ../spice/lna_core.spice
 .include chain.inc

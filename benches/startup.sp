@@ -1,5 +1,5 @@
 startup: whole chain powered from 0 V by ramps of 10 ns, 10 us and 10 ms, against a forced start
-* Runs in about 1 minute at one corner on one core.
+* Runs in about 90 s at one corner on one core.
 .include ../spice/huia_front.spice
 .include ../spice/lna_core.spice
 .include $ROOT/build/ctrl/huia_ctrl.spice

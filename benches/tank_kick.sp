@@ -1,5 +1,5 @@
 tank_kick: whole chain in RX mode, ringing of the tank after a current kick, every code
-* Runs in about 60 s at one corner on one core.
+* Runs in about 20 s at one corner on one core.
 .include ../spice/huia_front.spice
 .include ../spice/lna_core.spice
 .include chain.inc

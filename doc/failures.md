@@ -79,6 +79,13 @@ across it and a gain of 3.6. Wider pMOS loads and the gates at 0.9·VDD fixed it
 **Too little swing at ss_hot.** The coupling capacitor was raised to 0.15 pF, the readout
 gained ×4 mirrors, and DET's load is now 71 kohm with the pad.
 
+**Operating point lost at ss_cold.** With EN low the detector's pair sources, readout tail,
+mirror nodes and pMOS diodes were held only by subthreshold leakage, which all but vanishes
+at -40 C on the slow corner. Newton's method then failed and ngspice fell back to a
+transient operating point, which never finished in the benches with the logic. Every such
+node now has a small switch that holds it while EN is low (MVT, MVBD, MSPD, MSRD, MTOD, MNMD,
+MPU1, MPU2), and the operating point converges directly at every corner.
+
 **Reported gain moves with temperature (open).** The DET change goes as
 I_readout·R_L/(n²·UT²). Cancelling it needs a readout current rising as T², but the
 constant-gm current rises only about as T^1.1 in this kit, and n² adds to the slope because
