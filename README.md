@@ -22,7 +22,45 @@ at the DET pad.
 
 ## Results
 
-RESULTS_TABLE
+These figures are the spec table that `signoff run signoff/huia_front.toml` wrote in the
+run of `.ci/run` on a clean clone of commit 96e0b7b on 2026-12-23. Every figure comes from
+the schematic netlists (no part is drawn yet), at tt, ss_hot, ss_cold and ff_cold, and the
+mismatch rows from 16 fixed seeds at tt. The verdict was SIGNOFF OPEN: the rows that miss
+are listed, with their reasons, in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Range over the run | Status |
+|---|---|---|---|---|---|
+| Gain from half the EMF at ANT to RX, 2.40 to 2.48 GHz | >= 10 dB | 10.65 dB | ss_hot | 10.65 to 13.24 | met |
+| Gain, mismatch | >= 10 dB | 12.29 dB | tt sample 14 | 12.29 to 13.14 | met |
+| Noise figure ANT to RX at 2.45 GHz | <= 8 dB | 10.64 dB | ss_hot | 7.38 to 10.64 | missed (8.81 at tt) |
+| S11 at ANT, RX mode, band | <= -9 dB | -8.01 dB | ss_hot | -9.77 to -8.01 | missed at ss_hot and ss_cold |
+| Margin by which codes 0 and 7 bracket 2.45 GHz | >= 0 MHz | -287.8 MHz | ss_cold | -287.8 to 360.2 | missed at ss_hot and ss_cold |
+| Rollett K, 0.1 to 10 GHz, every code | > 1 | 18.01 | ff_cold | 18.01 to 29.38 | met |
+| Switch loss TX to ANT | <= 1.5 dB | 0.86 dB | ss_hot | 0.64 to 0.86 | met |
+| Switch isolation TX to RX, TX mode | >= 25 dB | 48.07 dB | ss_hot | 48.07 to 50.65 | met |
+| Transient gain after the logic switches TX to RX, tt | >= 10 dB | 12.66 dB | tt | | met |
+| Transient gain after the logic switches TX to RX | >= 10 dB | 10.48 dB | ss_hot | 10.48 to 13.18 | met |
+| Tank ringing decay after a kick, every code | >= 20 dB | 47.95 dB | ss_hot | 47.95 to 54.81 | met |
+| Tank ringing decay, mismatch | >= 20 dB | 47.85 dB | tt sample 13 | 47.85 to 53.42 | met |
+| Bias current after 10 ns to 10 ms ramps against a forced start | <= 5 % | 1.6e-6 % | ss_hot | | met |
+| Detector-reported gain against the bench's gain | <= 2 dB | 1.87 dB | ff_cold | 0.00 to 1.87 | met |
+| Detector tracking, mismatch | <= 2 dB | 0.81 dB | tt sample 4 | 0.00 to 0.81 | met |
+| Supply power in test mode, loopback on, tt | <= 12 mW | 6.17 mW | tt | | met |
+| LNA input P1dB (stretch) | >= -30 dBm | -34.81 dBm | ss_cold | -34.81 to -29.1 | missed, gates nothing |
+| Switch P1dB on TX (stretch) | >= 0 dBm | 10.67 dBm | ss_hot | 10.67 to 12.43 | met |
+| DET change, loopback off to on (project row) | >= 3 mV | 3.83 mV | ss_hot | 3.83 to 16.62 | met |
+| Detector enable during reset (project row) | within 0.1 V of 0 | 0.9 uV | ss_hot | | met |
+| Mtxsh gate between the test states (project row) | within 0.1 V of 0 | 9.6 mV | ss_hot | | met |
+| Model peak gain against transistors | <= 1 dB | | | | not built |
+| Logic bench failures, reset unknowns, slack, routing | | | | | not built |
+
+The same run took 22 minutes on 8 cores, of which the spec check took 19 minutes and the
+planted start-up fault 2.5 minutes; the fault was caught. The operating points at the picked
+code put the CG's drain feed at 0.58 V at tt and 0.50 to 0.62 V over the corners.
+
+![Gain at every code at tt](doc/rx_gain_tt.png)
+
+The plot is made by `scripts/plot_rx.py` from the rx_ac run at tt of the same CI run.
 
 ## Ports and modes
 
@@ -84,4 +122,31 @@ make check    # the Python tests, then signoff run on each configuration in sign
 | `signoff/` | The sign-off configuration, its locked limits and the open items |
 | `doc/` | Design review, design failures |
 
-BENCH_TIMES
+## Benches
+
+Each bench is one ngspice deck in `benches/`, run by `signoff` at tt, ss_hot, ss_cold and
+ff_cold, and at 16 fixed mismatch seeds at tt for the rows that ask for them. The whole-chain
+benches load RX with 150 fF and a noiseless 2 kohm, DET with 1 pF and 1 Mohm, and ANT with
+0.2 pF for the pad and its ESD, and drive every logic input through a kit buffer. The benches
+that work in RX mode alone hold the switch gates through kit buffers at the levels that the
+logic's output cells give them; rx_tran, loopback, power and startup run the logic itself at
+transistor level. Each bench that needs a trim code searches it inside the deck, for the
+largest gain at 2.45 GHz. The times are for one corner on one core of this machine.
+
+| Bench | Measures | Time |
+|---|---|---|
+| sw_sp | Switch alone, TX mode, three 50 ohm ports: loss TX to ANT and isolation TX to RX | 2 s |
+| sw_p1db | Switch alone, TX mode, swept power at TX: input P1dB | 7 s |
+| rx_ac | Whole chain, RX mode, every code: band gain, S11, f0 of every code, trim cover, tank C1, Q and Rp, Zin at ANT, every device's region and Vds - Vdsat | 25 s |
+| rx_noise | Whole chain at the picked code: NF at 2.45 GHz referred to a 290 K source, and each device's share of the output noise | 5 s |
+| rx_kstab | Whole chain, every code, 0.1 to 10 GHz: Rollett K | 5 s |
+| tank_kick | Whole chain, every code, 10 fC into the tank: decay of the ringing from the first 4 ns to 20 to 30 ns | 20 s |
+| rx_tran | Whole chain with the logic, TX to RX, then a -50 dBm tone at ANT: gain | 75 to 140 s |
+| startup | Two whole chains with the logic, one ramped from 0 V in 10 ns, 10 us and 10 ms, one forced: bias error | 90 s |
+| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 5 min |
+| power | Whole chain with the logic in test mode with the loopback on: supply power | 20 s |
+| lna_p1db | LNA core with the bias cell from 50 ohm at RXS: input P1dB | 25 s |
+
+The transient RF benches use trapezoidal integration, because the kit's usual gear method
+damps a 2.45 GHz tone by 0.3 to 0.7 dB at the steps it takes. Noise in transients is not
+simulated; noise figures come from `.noise`.
