@@ -1,9 +1,4 @@
-"""Writes a mapped gate-level Verilog netlist as SPICE of the kit's standard cells.
-
-Yosys's own SPICE writer takes the port order from Liberty, which differs from the
-kit's subcircuits, so the netlist is converted here using the order in the kit's
-SPICE file. Each cell gets VDD and VSS after its logic ports, as the kit defines them.
-"""
+"""Writes a mapped gate-level Verilog netlist as SPICE of the kit's standard cells."""
 
 import argparse
 import re
@@ -71,6 +66,7 @@ def read_module(verilog_text, top):
 
 
 def convert(verilog_text, kit_text, top):
+    # Yosys's own SPICE writer orders pins as Liberty does, which is not the kit's order.
     ports, instances = read_module(verilog_text, top)
     known = kit_ports(kit_text)
     lines = [f".subckt {top} {' '.join(ports)} VDD VSS"]
@@ -88,7 +84,7 @@ def convert(verilog_text, kit_text, top):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("verilog")
     parser.add_argument("kit_spice")
     parser.add_argument("output")

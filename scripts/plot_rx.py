@@ -1,7 +1,4 @@
-"""Plots the chain's gain at every code from an rx_ac run, for the documents.
-
-Usage: python3 scripts/plot_rx.py RUN_FOLDER OUTPUT.png
-"""
+"""Usage: python3 scripts/plot_rx.py RX_AC_RUN_FOLDER OUTPUT.png"""
 
 import sys
 from pathlib import Path

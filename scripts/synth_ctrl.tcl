@@ -1,5 +1,4 @@
-# Maps huia_ctrl onto sg13g2 cells and writes it as SPICE for the whole-chain benches.
-# Run as: yosys -c scripts/synth_ctrl.tcl (from the project root, with PDK_ROOT set)
+# huia_ctrl mapped onto sg13g2 cells, for scripts/ctrl_spice.py to write as SPICE
 yosys -import
 
 set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -7,9 +6,13 @@ set liberty $cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set out build/ctrl
 
 file mkdir $out
+
+# synthesis
 read_liberty -lib $liberty
 read_slang rtl/huia_ctrl.sv
 synth -top huia_ctrl -flatten
+
+# mapping
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
