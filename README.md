@@ -147,6 +147,9 @@ largest gain at 2.45 GHz. The times are for one corner on one core of this machi
 | power | Whole chain with the logic in test mode with the loopback on: supply power | 20 s |
 | lna_p1db | LNA core with the bias cell from 50 ohm at RXS: input P1dB | 25 s |
 
-The transient RF benches use trapezoidal integration, because the kit's usual gear method
+The kit's MOS models compute junction areas from w and ng, and the junction capacitance was
+checked to be non-zero once (22 fF drain capacitance on a 100 um switch device at tt).
+Estimated wire loads sit on the RF nets as the kit's cparasitic. The transient RF benches use
+trapezoidal integration, because the kit's usual gear method
 damps a 2.45 GHz tone by 0.3 to 0.7 dB at the steps it takes. Noise in transients is not
 simulated; noise figures come from `.noise`.
