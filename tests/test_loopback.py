@@ -8,7 +8,7 @@ FREQUENCY = loopback.FREQUENCY_HZ
 
 
 def chain_record(gain, det_off, det_on):
-    time = np.linspace(0, 895e-9, 179001)
+    time = np.linspace(0, 1035e-9, 207001)
     gate = (time > 115e-9) & (time < 160e-9)
     emf = gate * 2e-3 * np.sin(2 * np.pi * FREQUENCY * time)
     rx = 0.35 + gate * gain * 1e-3 * np.sin(2 * np.pi * FREQUENCY * time + 1.0)

@@ -143,12 +143,14 @@ largest gain at 2.45 GHz. The times are for one corner on one core of this machi
 | tank_kick | Whole chain, every code, 10 fC into the tank: decay of the ringing from the first 4 ns to 20 to 30 ns | 20 s |
 | rx_tran | Whole chain with the logic, TX to RX, then a -50 dBm tone at ANT: gain | 75 to 140 s |
 | startup | Two whole chains with the logic, one ramped from 0 V in 10 ns, 10 us and 10 ms, one forced: bias error | 90 s |
-| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 5 min |
+| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 7.5 min |
 | power | Whole chain with the logic in test mode with the loopback on: supply power | 20 s |
 | lna_p1db | LNA core with the bias cell from 50 ohm at RXS: input P1dB | 25 s |
 
 The kit's MOS models compute junction areas from w and ng, and the junction capacitance was
-checked to be non-zero once (22 fF drain capacitance on a 100 um switch device at tt).
+checked to be non-zero once: 22 fF at the drain of a 100 um switch device on the switch's
+block bench at tt, and 31 fF at the CG drain, 24 fF at the follower source and 8.7 fF at
+the gm1 drain in an operating-point run of the LNA core with its bias cell at ss_cold.
 Estimated wire loads sit on the RF nets as the kit's cparasitic. The transient RF benches use
 trapezoidal integration, because the kit's usual gear method
 damps a 2.45 GHz tone by 0.3 to 0.7 dB at the steps it takes. Noise in transients is not

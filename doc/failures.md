@@ -109,4 +109,12 @@ trapezoidal integration with a tight truncation error, which reads within 0.2 dB
 **The loopback bench ran for 11 minutes.** Its first timeline kept the TX tone on from the
 move into TEST_OFF, so the whole power-up of the detector (about 300 ns) ran at RF steps. The
 TX tone now starts once DET has settled from power-up, which the tester's sequence allows,
-and the bench runs in about 5 minutes.
+and the bench ran in about 5 minutes until its DET read was moved later (below).
+
+**DET read before it had settled.** The loopback bench first read DET 110 to 130 ns after
+TEST_ON. DET settles there with a time constant of 33 to 47 ns over the corners, so the
+reading fell 0.15 dB (ff_cold) to 0.5 dB (ss_cold) short of the settled change, and the
+corner-to-corner part of that error moved the tracking figure by up to 0.27 dB, at ff_cold
+towards the limit. The bench now reads 250 ns after TEST_ON, within 0.5 % of the final
+change, and takes about 7.5 minutes at one corner, over the 5 minutes allowed a bench; that
+stays open in `signoff/pending`.
