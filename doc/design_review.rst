@@ -125,7 +125,7 @@ bench and is now held in the loopback bench. DR-12 needs the drawn core.
      - The replica in the bias cell sets the CG current to 0.19·VDD over 80 times the CG's
        source resistor, so the feed drop follows VDD and not the process or temperature.
      - ``rx_ac.feed_drop_v`` with the operating points, 0.50 to 0.62 V over the corners in
-       the CI run of commit 96e0b7b, and the receive rows at ss_hot
+       the CI run of commit ac0fd97, and the receive rows at ss_hot
    * - DR-12
      - The receive rows are held on the schematic core only, so extra layout capacitance
        on the tank could move the code range out of reach unseen.
@@ -141,4 +141,4 @@ bench and is now held in the loopback bench. DR-12 needs the drawn core.
      - The detector's divider and readout gain are set for a DET change of at least 3 mV
        at 10 dB of chain gain, and the loopback bench holds it.
      - The project's row ``det_swing`` on ``loopback.ddet_mv`` (at least 3 mV) at every
-       corner; 3.83 mV at ss_hot in the CI run of commit 96e0b7b
+       corner; 4.12 mV at ss_hot in the CI run of commit ac0fd97

@@ -23,7 +23,7 @@ at the DET pad.
 ## Results
 
 These figures are the spec table that `signoff run signoff/huia_front.toml` wrote in the
-run of `.ci/run` on a clean clone of commit 96e0b7b on 2026-12-23. Every figure comes from
+run of `.ci/run` on a clean clone of commit ac0fd97 on 2026-12-23. Every figure comes from
 the schematic netlists (no part is drawn yet), at tt, ss_hot, ss_cold and ff_cold, and the
 mismatch rows from 16 fixed seeds at tt. The verdict was SIGNOFF OPEN: the rows that miss
 are listed, with their reasons, in `signoff/pending`.
@@ -43,19 +43,19 @@ are listed, with their reasons, in `signoff/pending`.
 | Tank ringing decay after a kick, every code | >= 20 dB | 47.95 dB | ss_hot | 47.95 to 54.81 | met |
 | Tank ringing decay, mismatch | >= 20 dB | 47.85 dB | tt sample 13 | 47.85 to 53.42 | met |
 | Bias current after 10 ns to 10 ms ramps against a forced start | <= 5 % | 1.6e-6 % | ss_hot | | met |
-| Detector-reported gain against the bench's gain | <= 2 dB | 1.87 dB | ff_cold | 0.00 to 1.87 | met |
-| Detector tracking, mismatch | <= 2 dB | 0.81 dB | tt sample 4 | 0.00 to 0.81 | met |
+| Detector-reported gain against the bench's gain | <= 2 dB | 1.80 dB | ff_cold | 0.00 to 1.80 | met |
+| Detector tracking, mismatch | <= 2 dB | 0.91 dB | tt sample 4 | 0.00 to 0.91 | met |
 | Supply power in test mode, loopback on, tt | <= 12 mW | 6.17 mW | tt | | met |
 | LNA input P1dB (stretch) | >= -30 dBm | -34.81 dBm | ss_cold | -34.81 to -29.1 | missed, gates nothing |
 | Switch P1dB on TX (stretch) | >= 0 dBm | 10.67 dBm | ss_hot | 10.67 to 12.43 | met |
-| DET change, loopback off to on (project row) | >= 3 mV | 3.83 mV | ss_hot | 3.83 to 16.62 | met |
+| DET change, loopback off to on (project row) | >= 3 mV | 4.12 mV | ss_hot | 4.12 to 17.15 | met |
 | Detector enable during reset (project row) | within 0.1 V of 0 | 0.9 uV | ss_hot | | met |
 | Mtxsh gate between the test states (project row) | within 0.1 V of 0 | 9.6 mV | ss_hot | | met |
 | Model peak gain against transistors | <= 1 dB | | | | not built |
 | Logic bench failures, reset unknowns, slack, routing | | | | | not built |
 
-The same run took 22 minutes on 8 cores, of which the spec check took 19 minutes and the
-planted start-up fault 2.5 minutes; the fault was caught. The operating points at the picked
+The same run took 29 minutes on 8 cores, of which the spec check took 26 minutes and the
+planted start-up fault 2 minutes; the fault was caught. The operating points at the picked
 code put the CG's drain feed at 0.58 V at tt and 0.50 to 0.62 V over the corners.
 
 ![Gain at every code at tt](doc/rx_gain_tt.png)
