@@ -16,7 +16,11 @@ CTRL := $(BUILD)/ctrl/huia_ctrl.spice
 # figures shown by the typical run
 TYPICAL := rx_ac rx_noise rx_tran loopback power
 
-.PHONY: all build netlists ctrl typical test check detector-scale clean
+# corners at the crossings of the specified ranges, and the shortest bench of each block
+CROSSINGS := ss_cold_hv,ff_hot_wcs,ss_cold_bcs,ss_hot_bcs,tt_lv,tt_hv
+CROSSING_BENCHES := sw_sp rx_ac rx_noise tank_kick startup bias_kick loopback
+
+.PHONY: all build netlists ctrl typical crossings test check detector-scale clean
 
 all: build typical
 
@@ -39,9 +43,24 @@ $(BUILD)/ctrl/huia_ctrl.v: rtl/huia_ctrl.sv scripts/synth_ctrl.tcl
 $(CTRL): $(BUILD)/ctrl/huia_ctrl.v scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $(KIT_CELLS) $@
 
+# Run benches with signoff sim and print every figure: $(1) configuration, $(2) benches,
+# $(3) corners, $(4) name of the run. signoff sim exits non-zero on a missed row too, so make
+# stops only where a run gave no value or signoff sim failed for another reason.
+define simulate
+	@mkdir -p $(BUILD)
+	@signoff sim $(1) $(2) --corner $(3) --samples 0 --out $(BUILD)/signoff/$(4) \
+		> $(BUILD)/$(4).log 2>&1; status=$$?; cat $(BUILD)/$(4).log; \
+	if grep -q ', not measured' $(BUILD)/$(4).log; then echo "a bench gave no value" >&2; exit 1; fi; \
+	if [ $$status -ne 0 ] && ! grep -q ', missed' $(BUILD)/$(4).log; then echo "signoff sim failed" >&2; exit 1; fi
+endef
+
 # the whole chain at the typical corner
 typical: build
-	@for bench in $(TYPICAL); do signoff sim signoff/huia_front.toml $$bench --corner tt --samples 0 || exit 1; done
+	$(call simulate,signoff/huia_front.toml,$(TYPICAL),tt,typical)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: build
+	$(call simulate,crossings/huia_front_crossings.toml,$(CROSSING_BENCHES),$(CROSSINGS),crossings)
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -142,3 +142,44 @@ bench and is now held in the loopback bench. DR-12 needs the drawn core.
        at 10 dB of chain gain, and the loopback bench holds it.
      - The project's row ``det_swing`` on ``loopback.ddet_mv`` (at least 3 mV) at every
        corner; 4.12 mV at ss_hot in the CI run of commit ac0fd97
+
+Findings on the plan from the first cut
+---------------------------------------
+
+Designing the first cut on its block benches turned up five places where the plan's numbers
+did not hold in this kit. Each is now carried by the plan. They are kept here with the
+figure that showed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Finding
+     - What the block benches showed
+     - Where it went
+   * - CG gm·ro
+     - The plan's gm·ro of 25 or more for the CG at L about 0.2 um is not reached:
+       sg13_lv_nmos at 1.2 mA and Vds 0.4 V gives 15.6 at L = 0.2 um, 18 at 0.3 um and 20
+       at 0.4 um.
+     - The second cut's input impedance (ro + R_D)/(1 + (gm + gmb)·ro) is taken with the
+       kit's gm·ro, and the CG sits at L = 0.13 um on its own R_D.
+   * - Gyrator noise terms
+     - The gyrator term 4γ·Rs·(gm2 + (ω0·C1)²/gm1) left out the X-node load device, the
+       first cut's largest gyrator source, and gm1 of 10 mS needed 1.24 mA at code 7, not
+       the 1 mA planned.
+     - The second cut's noise table counts the gyrator, the tank feed and gm_c's feed as
+       one line, divided by the gain ahead of the tank.
+   * - Input capacitance
+     - In RX mode the switch adds about 190 fF at ANT, so with the 0.2 pF pad only about
+       0.1 pF of the first plan's 0.5 pF was left for Cin's bottom plate and the LNA.
+     - One input budget of 0.85 pF counting the pad, the switch, Cin's bottom plate, the
+       CG, its sink, gm_c and the wiring (finding R2-2).
+   * - Switch loss
+     - The TX loss budget left out the loopback divider's load on TX, about 0.15 dB, which
+       took Mtx from 100 to 130 um.
+     - The switch loss budget counts the divider's 0.15 dB.
+   * - Detector law
+     - With the pairs' body at VSS the detector's source moves by a²/(8·n²·UT), not
+       a²/(8·n·UT), and the 0.3 dB temperature term does not hold with the kit's
+       constant-gm current, which rises only about as T^1.1.
+     - The tracking budget takes the n² law, and the readout current must rise about as T².
