@@ -2,8 +2,8 @@ lna_p1db: LNA core with its bias cell from a 50 ohm source at RXS, input 1 dB co
 * Runs in about 25 s at one corner on one core.
 .include ../spice/lna_core.spice
 
-xcore rxs rx vgcg igyr ibuf tune0 tune1 tune2 vdd 0 lna_core
-xbias vgcg igyr ibuf idet vdd 0 bias_cgm
+xcore rxs rx vgcg icg igm igyr ibuf tune0 tune1 tune2 vdd 0 lna_core
+xbias vgcg icg igm igyr ibuf idet vdd 0 bias_cgm
 * the detector's bias branch stays loaded as in the chain
 xdet rx det den idet vdd 0 detector
 vden den_in 0 0

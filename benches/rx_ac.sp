@@ -9,9 +9,10 @@ xdut ant tx rx det tune0 tune1 tune2 gtx gtxsh grx grxsh glb den vdd 0 huia_rf
 vant ant_src 0 dc 0 ac 1
 vtx tx_src 0 dc 0
 itank 0 xdut.xcore.tank dc 0 ac 0
+idrain 0 xdut.xcore.xinput.cgd dc 0 ac 0
 
 .control
-save v(ant) v(rx) v(xdut.xcore.tank) v(vdd) v(xdut.vgcg)
+save v(ant) v(rx) v(xdut.xcore.tank) v(xdut.xcore.xinput.cgd) v(vdd) v(xdut.vgcg)
 
 * trim search: the code with the largest gain at 2.45 GHz
 let code = 0
@@ -46,6 +47,10 @@ alter @vant[acmag] = 0
 alter @itank[acmag] = 1
 ac lin 331 1.2g 4.5g
 wrdata tank.txt v(xdut.xcore.tank)
+alter @itank[acmag] = 0
+alter @idrain[acmag] = 1
+ac lin 9 2.40g 2.48g
+wrdata drain.txt v(xdut.xcore.xinput.cgd)
 
 * operating point of every device of the LNA core and the bias cell at the picked code
 op
@@ -57,7 +62,9 @@ echo "feed_drop_v = $&feed_drop_v"
 echo "vgcg_v = $&vgcg_v"
 set devices = ( )
 * lna_input
-set devices = ( $devices n.xdut.xcore.xinput.xmcg.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xinput.xmcg.nsg13_lv_nmos n.xdut.xcore.xinput.xmsk.nsg13_lv_nmos n.xdut.xcore.xinput.xmsd.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xinput.xmgt.nsg13_lv_nmos n.xdut.xcore.xinput.xmgc.nsg13_lv_nmos n.xdut.xcore.xinput.xmcs.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xinput.xmgd.nsg13_lv_nmos )
 * gyrator
 set devices = ( $devices n.xdut.xcore.xgyrator.xmref.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmcb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmcas.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xcore.xgyrator.xm1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b1.nsg13_lv_nmos )
@@ -71,12 +78,14 @@ set devices = ( $devices n.xdut.xcore.xbuffer.xmf.nsg13_lv_nmos n.xdut.xcore.xbu
 * bias_cgm
 set devices = ( $devices n.xdut.xbias.xm1.nsg13_lv_nmos n.xdut.xbias.xm2.nsg13_lv_nmos n.xdut.xbias.xm3.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xbias.xm4.nsg13_lv_pmos n.xdut.xbias.xm5.nsg13_lv_pmos n.xdut.xbias.xm6.nsg13_lv_pmos )
-set devices = ( $devices n.xdut.xbias.xm7.nsg13_lv_pmos n.xdut.xbias.xms1.nsg13_lv_nmos n.xdut.xbias.xmsn.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xbias.xmsp.nsg13_lv_pmos n.xdut.xbias.xmq.nsg13_lv_pmos n.xdut.xbias.xmqn.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xbias.xmt.nsg13_lv_pmos n.xdut.xbias.xma.nsg13_lv_pmos n.xdut.xbias.xmb.nsg13_lv_pmos )
-set devices = ( $devices n.xdut.xbias.xmla.nsg13_lv_nmos n.xdut.xbias.xmlb.nsg13_lv_nmos n.xdut.xbias.xmn2.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xbias.xmpd.nsg13_lv_pmos n.xdut.xbias.xmp.nsg13_lv_pmos n.xdut.xbias.xmd.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xbias.xmpr.nsg13_lv_pmos n.xdut.xbias.xmr.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xm7.nsg13_lv_pmos n.xdut.xbias.xm8.nsg13_lv_pmos n.xdut.xbias.xms1.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xmsn.nsg13_lv_nmos n.xdut.xbias.xmsp.nsg13_lv_pmos n.xdut.xbias.xmq.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xmqn.nsg13_lv_nmos n.xdut.xbias.xmt.nsg13_lv_pmos n.xdut.xbias.xma.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xmb.nsg13_lv_pmos n.xdut.xbias.xmla.nsg13_lv_nmos n.xdut.xbias.xmlb.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xmn2.nsg13_lv_nmos n.xdut.xbias.xmpd.nsg13_lv_pmos n.xdut.xbias.xmp.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xmpi.nsg13_lv_pmos n.xdut.xbias.xmpr.nsg13_lv_pmos n.xdut.xbias.xmrc.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xmps.nsg13_lv_pmos n.xdut.xbias.xmrd.nsg13_lv_nmos n.xdut.xbias.xmrs.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xmf.nsg13_lv_nmos )
 foreach dev $devices
   let vds = @{$dev}[vds]
   let vdsat = @{$dev}[vdss]

@@ -29,7 +29,7 @@ rdet2 det2 0 1meg
 .ic v(xforced.xrf.xbias.nb)=0.5 v(xforced.xrf.xbias.pb)={vdd-0.6} v(xforced.xrf.xbias.s)=0 v(xforced.xrf.xbias.q)={vdd}
 
 .control
-save v(xramped.xrf.xbias.nr) v(xforced.xrf.xbias.nr) v(xramped.xrf.xbias.rs) v(xforced.xrf.xbias.rs)
+save v(xramped.xrf.xbias.nr) v(xforced.xrf.xbias.nr) v(xramped.xrf.xbias.vs) v(xforced.xrf.xbias.vs)
 let worst = 0
 let slowest = 0
 foreach ramp 10n 10u 10m
@@ -49,8 +49,8 @@ foreach ramp 10n 10u 10m
   let last = length(time) - 1
   let core = v(xramped.xrf.xbias.nr)[last]
   let core_ref = v(xforced.xrf.xbias.nr)[last]
-  let replica = v(xramped.xrf.xbias.rs)[last]
-  let replica_ref = v(xforced.xrf.xbias.rs)[last]
+  let replica = v(xramped.xrf.xbias.vs)[last]
+  let replica_ref = v(xforced.xrf.xbias.vs)[last]
   let err_core = 100 * abs(core - core_ref) / core_ref
   let err_replica = 100 * abs(replica - replica_ref) / replica_ref
   let err = err_core

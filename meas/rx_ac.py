@@ -9,6 +9,7 @@ from meas.wrdata import BenchDataError, read, show
 
 BAND_HZ = (2.40e9, 2.48e9)
 CENTRE_HZ = 2.45e9
+MATCH_HZ = 2.48e9
 CODES = range(8)
 Z0 = 50.0
 
@@ -84,6 +85,22 @@ def at(frequency_hz, values, where):
     return np.interp(where, frequency_hz, values.real) + 1j * np.interp(where, frequency_hz, values.imag)
 
 
+def parallel(frequency_hz, impedance):
+    """Parallel resistance in ohms and capacitance in farads of an impedance."""
+    admittance = 1 / complex(impedance)
+    if not admittance.real > 0:
+        raise BenchDataError("the impedance has no positive real part")
+    return 1 / admittance.real, admittance.imag / (2 * np.pi * frequency_hz)
+
+
+def pole_hz(frequency_hz, impedance):
+    """Corner of a node seen as a conductance in parallel with a capacitance."""
+    resistance, capacitance = parallel(frequency_hz, impedance)
+    if not capacitance > 0:
+        raise BenchDataError("the node is not capacitive")
+    return 1 / (2 * np.pi * resistance * capacitance)
+
+
 def read_code(folder, pick):
     text = (Path(folder) / pick).read_text().split() if (Path(folder) / pick).is_file() else []
     if len(text) != 1 or not text[0].replace(".", "", 1).isdigit() or int(float(text[0])) not in CODES:
@@ -147,6 +164,12 @@ def main():
     match = at(band["scale"], reflection, CENTRE_HZ)
     zin = Z0 * (1 + match) / (1 - match)
 
+    edge = at(band["scale"], reflection, MATCH_HZ)
+    zin_par_ohm, zin_par_farad = parallel(MATCH_HZ, Z0 * (1 + edge) / (1 - edge))
+
+    drain = read(folder / "drain.txt", ["cgd*"])
+    drain_pole = pole_hz(CENTRE_HZ, at(drain["scale"], drain["cgd"], CENTRE_HZ))
+
     node = read(folder / "tank.txt", ["tank*"])
     centre, resistance, quality, capacitance = tank(node["scale"], node["tank"])
 
@@ -162,6 +185,9 @@ def main():
     show("tank_c1_ff", capacitance * 1e15)
     show("zin_ant_re_ohm", float(zin.real))
     show("zin_ant_im_ohm", float(zin.imag))
+    show("zin_par_ohm", zin_par_ohm)
+    show("zin_par_pf", zin_par_farad * 1e12)
+    show("cg_drain_pole_ghz", drain_pole / 1e9)
 
     for device, region, margin in regions(folder / "op.txt"):
         print(f"operating point: {device:48s} {region:15s} Vds-Vdsat {1e3 * margin:7.0f} mV")

@@ -3,8 +3,8 @@
 * the RF chain with its switch gates and detector enable as ports
 .subckt huia_rf ANT TX RX DET TUNE0 TUNE1 TUNE2 GTX GTXSH GRX GRXSH GLB DET_EN VDD VSS
 xsw TX ANT rxs GTX GTXSH GRX GRXSH GLB VSS tr_switch
-xcore rxs RX vgcg igyr ibuf TUNE0 TUNE1 TUNE2 VDD VSS lna_core
-xbias vgcg igyr ibuf idet VDD VSS bias_cgm
+xcore rxs RX vgcg icg igm igyr ibuf TUNE0 TUNE1 TUNE2 VDD VSS lna_core
+xbias vgcg icg igm igyr ibuf idet VDD VSS bias_cgm
 xdet RX DET DET_EN idet VDD VSS detector
 .ends huia_rf
 

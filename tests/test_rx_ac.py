@@ -95,3 +95,27 @@ def test_regions_of_garbled_file_fail(tmp_path):
         rx_ac.regions(path)
     with pytest.raises(BenchDataError):
         rx_ac.regions(tmp_path / "none.txt")
+
+
+def test_parallel_of_resistor_and_capacitor():
+    frequency, resistance, capacitance = 2.48e9, 44.0, 0.8e-12
+    impedance = 1 / (1 / resistance + 2j * np.pi * frequency * capacitance)
+    found_r, found_c = rx_ac.parallel(frequency, impedance)
+    assert found_r == pytest.approx(resistance, rel=1e-9)
+    assert found_c == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_parallel_needs_a_real_part():
+    with pytest.raises(BenchDataError):
+        rx_ac.parallel(2.48e9, -10 - 5j)
+
+
+def test_drain_pole_of_rc_node():
+    frequency, resistance, capacitance = 2.45e9, 225.0, 0.17e-12
+    impedance = 1 / (1 / resistance + 2j * np.pi * frequency * capacitance)
+    assert rx_ac.pole_hz(frequency, impedance) == pytest.approx(1 / (2 * np.pi * resistance * capacitance), rel=1e-9)
+
+
+def test_drain_pole_needs_a_capacitive_node():
+    with pytest.raises(BenchDataError):
+        rx_ac.pole_hz(2.45e9, 1 / (1 / 225.0 - 1e-3j))

@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 120 -80 120 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 160 -80 160 -80 -20 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
-T {@name} -60 125 0 0 0.2 0.2 {}
+T {@name} -60 165 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=RXS dir=inout}
 L 4 -100 0 -80 0 {}
 T {RXS} -75 -6 0 0 0.15 0.15 {}
@@ -19,9 +19,15 @@ T {TANK} -75 14 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=VGCG dir=in}
 L 4 -100 40 -80 40 {}
 T {VGCG} -75 34 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=VDD dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=ICG dir=in}
 L 4 -100 60 -80 60 {}
-T {VDD} -75 54 0 0 0.15 0.15 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=VSS dir=inout}
+T {ICG} -75 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=IGM dir=in}
 L 4 -100 80 -80 80 {}
-T {VSS} -75 74 0 0 0.15 0.15 {}
+T {IGM} -75 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=VDD dir=inout}
+L 4 -100 100 -80 100 {}
+T {VDD} -75 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=VSS dir=inout}
+L 4 -100 120 -80 120 {}
+T {VSS} -75 114 0 0 0.15 0.15 {}

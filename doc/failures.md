@@ -118,3 +118,28 @@ corner-to-corner part of that error moved the tracking figure by up to 0.27 dB, 
 towards the limit. The bench now reads 250 ns after TEST_ON, within 0.5 % of the final
 change, and takes about 7.5 minutes at one corner, over the 5 minutes allowed a bench; that
 stays open in `signoff/pending`.
+
+## LNA input stage, second cut
+
+Figures in this section come from `signoff sim signoff/huia_front.toml lna_input_block --corner CORNER --samples 0`.
+
+**Sink and transconductors in triode.** The first drawing had the CG's sink at L = 0.3 um and
+its gate-to-source follower MF at L = 0.13 um, whose threshold sat 110 mV above the sink's.
+The CG source came to 0.19 V with the sink's Vdsat at 0.245 V, so the sink carried 1.63 mA
+instead of 2 mA. The cascode gate sat only 0.2 V above the gm devices' gates, leaving gm_t
+and gm_c 33 mV into triode. The sink, its diode and the replica are now at L = 0.2 um,
+MF is a 40 um device at the sink's length, and RLS is 15 kohm. At tt the sink keeps 90 mV and
+gm_t and gm_c 67 mV above Vdsat.
+
+**Input real part of 60 to 70 ohm against 44 ohm.** At 2 mA the CG at L = 0.13 um reaches
+only 23 mS (gm/I of 12) with an output resistance of about 530 ohm, so
+(R_D + ro)/(1 + (gm + gmb)·ro) is about 52 ohm, and the 0.35 pF on the CG source behind Cin
+raises the parallel resistance seen at RXS further. Widening the CG from 120 to 160 um left it
+at 67.8 ohm. Raising Cin from 6 to 9.6 pF and ICG by 12 % gave 59.9 ohm at tt and 70 ohm at
+ss_hot. The row stays unmet. A longer CG raises ro but adds gate capacitance at the input,
+which is already over its budget.
+
+**Input capacitance of 1.0 to 1.09 pF against 0.85 pF.** At tt the CG source carries the CG's
+Cgs and junction (151 fF), gm_c's Cgs (84 fF), the sink's drain (41 fF), Cin's bottom plate
+through the substrate (about 60 fF) and 40 fF of wiring, on top of the 0.39 pF of the pad and
+the switch, and the series reactance of Cin adds to what is seen at RXS. This is unmet.
