@@ -151,13 +151,13 @@ C {lab_pin.sym} 1180 1200 0 1 {name=l85 lab=OUT}
 C {lab_pin.sym} 1220 1230 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1220 1200 0 0 {name=l87 lab=VSS}
 T {MN2: second stage} 1140 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPD l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPD l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l88 lab=PV}
 C {lab_pin.sym} -20 1500 0 1 {name=l89 lab=PV}
 C {lab_pin.sym} 20 1470 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 20 1500 0 0 {name=l91 lab=VDD}
 T {MPD: diode of the ICG mirrors} -60 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=MP l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=MP l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1530 0 0 {name=l92 lab=VS}
 C {lab_pin.sym} 280 1500 0 1 {name=l93 lab=PV}
 C {lab_pin.sym} 320 1470 0 0 {name=l94 lab=VDD}
@@ -167,13 +167,13 @@ C {sg13g2_pr/rppd.sym} 600 1500 0 0 {name=RV w=0.5e-6 l=11.5e-6 model=rppd body=
 C {lab_pin.sym} 600 1470 0 0 {name=l96 lab=VS}
 C {lab_pin.sym} 600 1530 0 0 {name=l97 lab=VSS}
 T {RV: 6.1 kohm, ICG = 0.19 VDD / RV, 37 uA} 540 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MPI l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MPI l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1530 0 0 {name=l98 lab=ICG}
 C {lab_pin.sym} 880 1500 0 1 {name=l99 lab=PV}
 C {lab_pin.sym} 920 1470 0 0 {name=l100 lab=VDD}
 C {lab_pin.sym} 920 1500 0 0 {name=l101 lab=VDD}
 T {MPI: ICG into the sink diode of lna_input} 840 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPR l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPR l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1530 0 0 {name=l102 lab=VGCG}
 C {lab_pin.sym} 1180 1500 0 1 {name=l103 lab=PV}
 C {lab_pin.sym} 1220 1470 0 0 {name=l104 lab=VDD}
@@ -185,7 +185,7 @@ C {lab_pin.sym} -20 1800 0 1 {name=l107 lab=VGCG}
 C {lab_pin.sym} 20 1830 0 0 {name=l108 lab=VT}
 C {lab_pin.sym} 20 1800 0 0 {name=l109 lab=VSS}
 T {MRC: one CG finger, diode} -60 1860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=MPS l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=MPS l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1830 0 0 {name=l110 lab=NSR}
 C {lab_pin.sym} 280 1800 0 1 {name=l111 lab=PV}
 C {lab_pin.sym} 320 1770 0 0 {name=l112 lab=VDD}

@@ -66,7 +66,7 @@ C {lab_pin.sym} 0 570 0 0 {name=l29 lab=CGD}
 C {lab_pin.sym} 0 630 0 0 {name=l30 lab=GT}
 T {CGT: 0.5 pF, bottom plate on the gate side} -60 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RGT w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 570 0 0 {name=l31 lab=NG}
+C {lab_pin.sym} 300 570 0 0 {name=l31 lab=IGM}
 C {lab_pin.sym} 300 630 0 0 {name=l32 lab=GT}
 T {RGT: 10 kohm gate bias} 240 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MGC l=0.13u w=108u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -80,33 +80,33 @@ C {lab_pin.sym} 900 570 0 0 {name=l37 lab=CGS}
 C {lab_pin.sym} 900 630 0 0 {name=l38 lab=GC}
 T {CGC: 2 pF, bottom plate on the gate side} 840 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RGC w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l39 lab=NG}
+C {lab_pin.sym} 1200 570 0 0 {name=l39 lab=IGM}
 C {lab_pin.sym} 1200 630 0 0 {name=l40 lab=GC}
 T {RGC: 10 kohm gate bias} 1140 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MCS l=0.13u w=90u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l41 lab=TANK}
-C {lab_pin.sym} -20 900 0 1 {name=l42 lab=IGM}
+C {lab_pin.sym} -20 900 0 1 {name=l42 lab=VCAS}
 C {lab_pin.sym} 20 930 0 0 {name=l43 lab=CSN}
 C {lab_pin.sym} 20 900 0 0 {name=l44 lab=VSS}
-T {MCS: shared cascode, 2.2 mA} -60 960 0 0 0.15 0.15 {}
+T {MCS: shared cascode, 2.2 mA, gate at the CG gate level} -60 960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=MGD l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 870 0 0 {name=l45 lab=NG}
-C {lab_pin.sym} 280 900 0 1 {name=l46 lab=NG}
+C {lab_pin.sym} 320 870 0 0 {name=l45 lab=IGM}
+C {lab_pin.sym} 280 900 0 1 {name=l46 lab=IGM}
 C {lab_pin.sym} 320 930 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 320 900 0 0 {name=l48 lab=VSS}
 T {MGD: diode for IGM, density of MGT and MGC} 240 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=RLS w=0.5e-6 l=28.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 870 0 0 {name=l49 lab=IGM}
-C {lab_pin.sym} 600 930 0 0 {name=l50 lab=NG}
-T {RLS: 15 kohm, lifts VCAS by IGM x RLS above the gm gates} 540 960 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=RVC w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 870 0 0 {name=l49 lab=VGCG}
+C {lab_pin.sym} 600 930 0 0 {name=l50 lab=VCAS}
+T {RVC: 20 kohm, keeps the tank off the CG gate} 540 960 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CVC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 870 0 0 {name=l51 lab=IGM}
+C {lab_pin.sym} 900 870 0 0 {name=l51 lab=VCAS}
 C {lab_pin.sym} 900 930 0 0 {name=l52 lab=VSS}
 T {CVC: 2 pF, cascode gate ground} 840 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RFEED w=10e-6 l=8.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RFEED w=10e-6 l=7.55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 870 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1200 930 0 0 {name=l54 lab=TANK}
-T {RFEED: 220 ohm, carries gm_t, gm_c and gm2} 1140 960 0 0 0.15 0.15 {}
+T {RFEED: 200 ohm, carries gm_t, gm_c and gm2} 1140 960 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CWRXS model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l55 lab=RXS}
 C {lab_pin.sym} 0 1230 0 0 {name=l56 lab=VSS}
