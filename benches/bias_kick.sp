@@ -19,11 +19,11 @@ vtune0 tune0 0 0
 vtune1 tune1 0 {vdd}
 vtune2 tune2 0 0
 
-* 1 uA for 20 ns at 1 us into one loop at a time
+* 1 uA for 20 ns at 1 us into one loop at a time; at 50 ns into the fast replica follower
 .param kick_core=0 kick_icg=0 kick_replica=0 kick_gyrator=0
 ikcore 0 xbias.nb pulse(0 {kick_core} 1u 1n 1n 20n 1)
 ikicg 0 xbias.vs pulse(0 {kick_icg} 1u 1n 1n 20n 1)
-ikreplica 0 xbias.vt pulse(0 {kick_replica} 1u 1n 1n 20n 1)
+ikreplica 0 xbias.vt pulse(0 {kick_replica} 50n 1n 1n 20n 1)
 * a bias loop inside the gyrator gets its kick here, on the node named in the last run below
 ikgyrator 0 xcore.tank pulse(0 {kick_gyrator} 1u 1n 1n 20n 1)
 
@@ -45,7 +45,7 @@ alterparam kick_icg = 0
 * the follower settles within a nanosecond, so this run takes fine steps
 alterparam kick_replica = 1u
 reset
-tran 0.05n 3u 0 0.05n
+tran 0.05n 0.4u 0 0.05n
 wrdata kick_replica.txt v(xbias.vt)
 alterparam kick_replica = 0
 

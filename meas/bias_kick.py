@@ -8,7 +8,7 @@ import numpy as np
 from meas.wrdata import BenchDataError, read, show
 
 KICK_S = 1.021e-6  # end of the 20 ns kick
-LOOPS = ("core", "icg", "replica")
+LOOPS = {"core": KICK_S, "icg": KICK_S, "replica": 71e-9}
 SPAN = 10
 
 
@@ -49,9 +49,9 @@ def decay_db(time_s, volts, kick_s=KICK_S, span=SPAN):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     worst = None
-    for loop in LOOPS:
+    for loop, kick_s in LOOPS.items():
         table = read(folder / f"kick_{loop}.txt", ["v"])
-        decay, rise = decay_db(table["scale"], table["v"])
+        decay, rise = decay_db(table["scale"], table["v"], kick_s)
         print(f"loop {loop}: time constant {rise * 1e9:.1f} ns")
         show(f"decay_{loop}_db", decay)
         worst = decay if worst is None else min(worst, decay)

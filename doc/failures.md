@@ -143,3 +143,23 @@ which is already over its budget.
 Cgs and junction (151 fF), gm_c's Cgs (84 fF), the sink's drain (41 fF), Cin's bottom plate
 through the substrate (about 60 fF) and 40 fF of wiring, on top of the 0.39 pF of the pad and
 the switch, and the series reactance of Cin adds to what is seen at RXS. This is unmet.
+
+**IGM source and ICG replica out of headroom at 1.08 V.** With the cascode gate lifted above
+the gm devices' gates by IGM through a 15 kohm rppd, IGM's pMOS source (Vdsat about 0.36 V,
+set by the core mirror) had 0.2 V left at ss_hot and delivered 17 uA instead of 20 uA, so
+gm_c fell to 14.4 mS and the block's noise factor rose to 7.1 (9.1 dB) at ss_hot. The cascode
+gate now comes from VGCG through an RC, and IGM feeds its diode directly. The block's noise
+factor at ss_hot fell to 5.5. The replica's pMOS source MPR, feeding a CG finger whose gate
+sits near 0.98 V, is still 91 mV into triode at ss_hot after the ICG mirrors were widened
+from 4 to 36 um. It delivers about 65 % of ICG there, so VGCG and the CG source sit about
+30 mV lower than intended, which the sink's margin absorbs (74 mV at ss_hot).
+
+**Wider gm_c.** gm_c at 140 um and 2 mA lowered the block's NF at tt from 7.6 to 7.3 dB but
+raised the input capacitance by 50 fF and left gm_t and gm_c 45 mV above Vdsat, so it was
+taken back to 108 um.
+
+**Cascode out of saturation at ff_hot.** The constant-gm currents rise about 40 % at ff_hot
+with the low-side rppd, so gm_t and gm_c carry 3 mA and the 220 ohm tank feed drops the tank
+to 0.47 V. The cascode is then 76 mV into triode. A 200 ohm feed brings ss_hot to 51 mV of
+margin but does not mend ff_hot, which is unmet. Biasing gm_t and gm_c from a current that
+holds I·R instead of gm would keep the feed's drop, at the cost of their gm over corners.
