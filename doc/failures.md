@@ -118,3 +118,48 @@ corner-to-corner part of that error moved the tracking figure by up to 0.27 dB, 
 towards the limit. The bench now reads 250 ns after TEST_ON, within 0.5 % of the final
 change, and takes about 7.5 minutes at one corner, over the 5 minutes allowed a bench; that
 stays open in `signoff/pending`.
+
+## LNA input stage, second cut
+
+Figures in this section come from `signoff sim signoff/huia_front.toml lna_input_block --corner CORNER --samples 0`.
+
+**Sink and transconductors in triode.** The first drawing had the CG's sink at L = 0.3 um and
+its gate-to-source follower MF at L = 0.13 um, whose threshold sat 110 mV above the sink's.
+The CG source came to 0.19 V with the sink's Vdsat at 0.245 V, so the sink carried 1.63 mA
+instead of 2 mA. The cascode gate sat only 0.2 V above the gm devices' gates, leaving gm_t
+and gm_c 33 mV into triode. The sink, its diode and the replica are now at L = 0.2 um,
+MF is a 40 um device at the sink's length, and RLS is 15 kohm. At tt the sink keeps 90 mV and
+gm_t and gm_c 67 mV above Vdsat.
+
+**Input real part of 60 to 70 ohm against 44 ohm.** At 2 mA the CG at L = 0.13 um reaches
+only 23 mS (gm/I of 12) with an output resistance of about 530 ohm, so
+(R_D + ro)/(1 + (gm + gmb)·ro) is about 52 ohm, and the 0.35 pF on the CG source behind Cin
+raises the parallel resistance seen at RXS further. Widening the CG from 120 to 160 um left it
+at 67.8 ohm. Raising Cin from 6 to 9.6 pF and ICG by 12 % gave 59.9 ohm at tt and 70 ohm at
+ss_hot. The row stays unmet. A longer CG raises ro but adds gate capacitance at the input,
+which is already over its budget.
+
+**Input capacitance of 1.0 to 1.09 pF against 0.85 pF.** At tt the CG source carries the CG's
+Cgs and junction (151 fF), gm_c's Cgs (84 fF), the sink's drain (41 fF), Cin's bottom plate
+through the substrate (about 60 fF) and 40 fF of wiring, on top of the 0.39 pF of the pad and
+the switch, and the series reactance of Cin adds to what is seen at RXS. This is unmet.
+
+**IGM source and ICG replica out of headroom at 1.08 V.** With the cascode gate lifted above
+the gm devices' gates by IGM through a 15 kohm rppd, IGM's pMOS source (Vdsat about 0.36 V,
+set by the core mirror) had 0.2 V left at ss_hot and delivered 17 uA instead of 20 uA, so
+gm_c fell to 14.4 mS and the block's noise factor rose to 7.1 (9.1 dB) at ss_hot. The cascode
+gate now comes from VGCG through an RC, and IGM feeds its diode directly. The block's noise
+factor at ss_hot fell to 5.5. The replica's pMOS source MPR, feeding a CG finger whose gate
+sits near 0.98 V, is still 91 mV into triode at ss_hot after the ICG mirrors were widened
+from 4 to 36 um. It delivers about 65 % of ICG there, so VGCG and the CG source sit about
+30 mV lower than intended, which the sink's margin absorbs (74 mV at ss_hot).
+
+**Wider gm_c.** gm_c at 140 um and 2 mA lowered the block's NF at tt from 7.6 to 7.3 dB but
+raised the input capacitance by 50 fF and left gm_t and gm_c 45 mV above Vdsat, so it was
+taken back to 108 um.
+
+**Cascode out of saturation at ff_hot.** The constant-gm currents rise about 40 % at ff_hot
+with the low-side rppd, so gm_t and gm_c carry 3 mA and the 220 ohm tank feed drops the tank
+to 0.47 V. The cascode is then 76 mV into triode. A 200 ohm feed brings ss_hot to 51 mV of
+margin but does not mend ff_hot, which is unmet. Biasing gm_t and gm_c from a current that
+holds I·R instead of gm would keep the feed's drop, at the cost of their gm over corners.
