@@ -139,6 +139,16 @@ at 67.8 ohm. Raising Cin from 6 to 9.6 pF and ICG by 12 % gave 59.9 ohm at tt an
 ss_hot. The row stays unmet. A longer CG raises ro but adds gate capacitance at the input,
 which is already over its budget.
 
+**A larger sink, a lower R_D and a smaller Cin (tried, reverted).** To lower the input's
+real part, the sink was widened from 60 to 78 fingers with its degeneration scaled, R_D
+lowered from 225 to 173 ohm with gm_t widened from 24 to 32 um to keep the cancellation, and
+Cin cut from 80 to 60 um square. With VGCG unchanged the CG's current barely rose, and the
+larger sink's drain added capacitance: at tt the input went from 62.4 ohm and 0.958 pF to
+58.4 ohm and 1.053 pF at ANT, S11 from -8.04 to -7.74 dB and NF from 7.87 to 8.25 dB
+(`signoff sim signoff/huia_front.toml rx_ac rx_noise --corner tt,ss_hot --samples 0`). The
+real part needs more CG transconductance at the same capacitance, which this stage at
+L = 0.13 um does not give at 2 mA.
+
 **Input capacitance of 1.0 to 1.09 pF against 0.85 pF.** At tt the CG source carries the CG's
 Cgs and junction (151 fF), gm_c's Cgs (84 fF), the sink's drain (41 fF), Cin's bottom plate
 through the substrate (about 60 fF) and 40 fF of wiring, on top of the 0.39 pF of the pad and
