@@ -1,5 +1,4 @@
 loopback: whole chain with its logic; RX gain at 2.45 GHz, then DET with the loopback off and on
-* Runs in about 7.5 minutes at one corner on one core, over the 5 minutes allowed a bench.
 * Trapezoidal integration with a tight truncation error: gear's damping, or the steps that the
 * default error allows on a small tone, take 0.3 to 0.9 dB off the tone against AC.
 .include ../spice/huia_front.spice
@@ -15,10 +14,10 @@ xdut ant tx rx det mode0 mode1 tune0 tune1 tune2 clk rst_n vdd 0 huia_front
 * then the tester's 50 ohm alone
 * TX: the PA's -10 dBm (0.2 V EMF) once the logic holds TEST
 * timeline (ns): RX from 109 with the ANT tone from 115 to 160, TEST_OFF from 297, where DET
-* powers up, the TX tone from 680, DET read from 690 to 710, MODE to TEST_ON at 718.75,
-* TEST_ON from 766, DET read from 1015 to 1035: DET settles with a time constant of 33 to
-* 47 ns over the corners, so 250 ns leaves it within 0.5 % of its final change
-.param ant_on=115n ant_off=160n tx_on=680n mode_on=718.75n
+* powers up, the TX tone from 470, DET read from 480 to 500, MODE to TEST_ON at 500, TEST_ON
+* from 547, DET read from 660 to 680: DET's slowest node settles with a time constant of at
+* most about 28 ns (ss_cold, on the det_law bench), so 113 ns leaves it within 2 % of its change
+.param ant_on=115n ant_off=160n tx_on=470n mode_on=500n
 vant ant_ac 0 dc 0 ac 1
 bant ant_src ant_ac v = 6.32m*sin(6.283185307*2.45g*time)*(time > {ant_on})*(time < {ant_off})
 vtx tx_ac 0 dc 0
@@ -62,14 +61,14 @@ echo "search_gain_db = $&search_gain_db"
 alterparam code = $&best
 reset
 alter @vsearch[dc] = 0
-tran 10p 1035n 0 1n
+tran 10p 680n 0 1n
 meas tran rx_gate_v find v(xdut.grx) at=160n
-meas tran lb_gate_off_v find v(xdut.glb) at=710n
-meas tran lb_gate_on_v find v(xdut.glb) at=1035n
-meas tran det_en_v find v(xdut.det_en) at=710n
+meas tran lb_gate_off_v find v(xdut.glb) at=500n
+meas tran lb_gate_on_v find v(xdut.glb) at=680n
+meas tran det_en_v find v(xdut.det_en) at=500n
 * the logic's reset and test-state sequences as the switch sees them
 meas tran det_en_reset_v find v(xdut.det_en) at=30n
-meas tran txsh_test_max_v max v(xdut.gtxsh) from=700n to=1035n
+meas tran txsh_test_max_v max v(xdut.gtxsh) from=480n to=680n
 wrdata loopback.txt v(rx) v(ant_src) v(det)
 .endc
 .end

@@ -14,8 +14,8 @@ SCALE_FILE = Path(__file__).with_name("detector_scale.txt")
 
 # the loopback deck's timeline, in seconds
 GAIN_WINDOW = (140e-9, 160e-9)
-OFF_WINDOW = (690e-9, 710e-9)
-ON_WINDOW = (1015e-9, 1035e-9)
+OFF_WINDOW = (480e-9, 500e-9)
+ON_WINDOW = (660e-9, 680e-9)
 
 
 def window(time, wave, span):

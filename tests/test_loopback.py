@@ -8,11 +8,11 @@ FREQUENCY = loopback.FREQUENCY_HZ
 
 
 def chain_record(gain, det_off, det_on):
-    time = np.linspace(0, 1035e-9, 207001)
+    time = np.linspace(0, 680e-9, 136001)
     gate = (time > 115e-9) & (time < 160e-9)
     emf = gate * 2e-3 * np.sin(2 * np.pi * FREQUENCY * time)
     rx = 0.35 + gate * gain * 1e-3 * np.sin(2 * np.pi * FREQUENCY * time + 1.0)
-    det = np.where(time < 800e-9, det_off, det_on) + 1e-4 * np.sin(2 * np.pi * 2 * FREQUENCY * time)
+    det = np.where(time < 580e-9, det_off, det_on) + 1e-4 * np.sin(2 * np.pi * 2 * FREQUENCY * time)
     return time, emf, rx, det
 
 

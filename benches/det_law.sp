@@ -1,0 +1,45 @@
+det_law: detector with its bias cell, RX tone off, then at two levels 3 dB apart
+* Runs in about 30 s at one corner on one core.
+
+xbias vgcg igyr ibuf idet vdd 0 bias_cgm
+xdet rx det en idet vddd 0 detector
+vdd vdd 0 {vdd}
+vddd vddd vdd dc 0
+
+* the gyrator's and the follower's bias inputs
+xmgyr igyr igyr 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xmbuf ibuf ibuf 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+cgcg vgcg 0 1p
+
+* pad
+cdet det 0 1p
+rdet det 0 1meg
+
+* RX: 13.5 mV from 50 ns, the chain's output at -40 dBm and 12.6 dB, then 19.1 mV from 250 ns
+ven en 0 {vdd}
+brx rx_src 0 v = 13.5m*sin(6.283185307*2.45g*time)*((time > 50n) + 0.4142*(time > 250n))
+rrx rx_src rx 100
+crx rx 0 150f
+
+.option method=trap
+.control
+save v(det) i(vddd)
+tran 10p 450n 0 20p
+meas tran det_off avg v(det) from=30n to=50n
+meas tran det_80 avg v(det) from=78.776n to=81.224n
+meas tran det_on1 avg v(det) from=230n to=250n
+meas tran det_on2 avg v(det) from=430n to=450n
+meas tran idd avg i(vddd) from=30n to=50n
+let ddet_mv = 1000*(det_on1 - det_off)
+let ddet_3db_mv = 1000*(det_on2 - det_off)
+let law_db = 10*log10(ddet_3db_mv/ddet_mv)
+* time constant from one point, 30 ns after the tone starts
+let tau_ns = -30/ln((det_on1 - det_80)/(det_on1 - det_off))
+let idd_ua = -1e6*idd
+echo "ddet_mv = $&ddet_mv"
+echo "ddet_3db_mv = $&ddet_3db_mv"
+echo "law_db = $&law_db"
+echo "tau_ns = $&tau_ns"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -88,11 +88,41 @@ MPU1, MPU2), and the operating point converges directly at every corner.
 
 **Reported gain moves with temperature (open).** The DET change goes as
 I_readout·R_L/(n²·UT²). Cancelling it needs a readout current rising as T², but the
-constant-gm current rises only about as T^1.1 in this kit, and n² adds to the slope because
-the pair's body sits at VSS. On its own block bench the reported gain moves -1.5 to +1.4 dB
-against tt over the corners. A PTAT² readout bias would fix it and is not built.
+constant-gm current rises only about as T^1.1 in this kit (16.6, 21.3 and 28.2 uA at -40, 27
+and 105 C at tt), and n² adds to the slope because the pair's body sits at VSS. On the
+det_law bench, with a fixed 13.5 mV tone at RX, the DET change against tt is -2.3 dB at
+ff_hot, -1.5 dB at ss_hot, +1.4 dB at ff_cold and +1.4 dB at ss_cold. We looked at building
+the readout tail from the constant-gm current and a local weak-inversion PTAT current
+(ΔVGS of an 8:1 pair, 62, 77 and 96 mV at -40, 27 and 105 C) through a translinear loop.
+Every product of the two, I_cgm^a·I_PTAT^(1-a), rises only as T^(1+0.1·a), so no mix of them
+reaches T². The square law compares the tone with UT, so a flat voltage is needed
+somewhere: I_PTAT²/I_flat with I_flat from a weak-inversion reference (VGS plus 2.8·ΔVGS is
+within 3 mV of 476 mV from -40 to 105 C at tt). That is a reference of its own, with start-up
+and its own process spread, and it is not built yet.
+
+**DET too slow for a short loopback bench.** The rppd divider on the pad gave a time
+constant of 33 to 47 ns with the 1 pF pad, so the bench waited 250 ns with the TX tone on.
+The divider now sits on an inner node (DO, about 60 fF) and a pMOS source follower with its
+own well on its source (MF, 8 uA) drives the pad. On the det_law bench DET settles within
+30 ns at ff_hot and with an apparent time constant of 13 ns at tt and 28 ns at ss_cold,
+where the slowest node is inside the readout. The follower costs about 5 % of the swing,
+and the output mirrors went from ×4 to ×3 to pay for its current.
+
+**DET change below 3 mV at ff_hot (open).** With the output mirrors at ×3 and 100 kohm on
+DO the change at ff_hot was 2.73 mV in the loopback bench, and with 115 kohm it is 2.92 mV
+against the 3 mV row (the first cut gave 2.99 mV). The same temperature law that costs the
+tracking costs the swing here. About 125 kohm on DO would clear the row at the present
+gain, at the price of a slower DO.
 
 ## Whole chain
+
+**Loopback bench still near 7 minutes.** Cutting the timeline from 1035 to 680 ns, and the
+time with the TX tone on from 355 to 210 ns, took the run at ff_hot only from about 7.5 to
+7.1 minutes (8.7 minutes with two runs side by side on a loaded machine). The run writes only about 16 000 time points, so the time is not in the steps
+of the RF tone. The trim search's AC sweeps and operating points, the logic-free copy of the
+chain and the logic cells are evaluated in the same circuit, and that is where the time has
+to be found. Open.
+
 
 **Trim search in the logic's reset state picked the wrong code.** The first rx_tran deck
 searched the code at its operating point, where reset holds ISOLATE, on the assumption that
