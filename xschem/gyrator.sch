@@ -4,178 +4,388 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=TANK}
-C {ipin.sym} -400 40 0 0 {name=p1 lab=TUNE0}
-C {ipin.sym} -400 80 0 0 {name=p2 lab=TUNE1}
-C {ipin.sym} -400 120 0 0 {name=p3 lab=TUNE2}
-C {ipin.sym} -400 160 0 0 {name=p4 lab=IGYR}
-C {iopin.sym} -400 200 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 240 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MREF l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l0 lab=VREF}
-C {lab_pin.sym} -20 0 0 1 {name=l1 lab=VREF}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l3 lab=VSS}
-T {MREF: 20 uA diode, 10 uA per um like gm1 and the tail} -60 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RCAS w=1e-6 l=36.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l4 lab=VDD}
-C {lab_pin.sym} 300 30 0 0 {name=l5 lab=CASG}
-T {RCAS: 9.5 kohm, cascode gate 0.19 V below VDD, as X is} 240 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RLS2 w=1e-6 l=28.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l6 lab=IGYR}
-C {lab_pin.sym} 600 30 0 0 {name=l7 lab=VREF}
-T {RLS2: 7.5 kohm, lifts the gm2 pair gates 0.15 V for the tail} 540 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CREF model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l8 lab=VREF}
-C {lab_pin.sym} 900 30 0 0 {name=l9 lab=VSS}
-T {CREF: keeps the diode's noise off gm1 and the tail} 840 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CCAS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l10 lab=CASG}
-C {lab_pin.sym} 0 330 0 0 {name=l11 lab=VSS}
-T {CCAS: 0.6 pF cascode gate decoupling} -60 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CMID model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 270 0 0 {name=l12 lab=IGYR}
-C {lab_pin.sym} 300 330 0 0 {name=l13 lab=VSS}
-T {CMID: 0.6 pF pair gate decoupling} 240 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MCB l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l14 lab=CASG}
-C {lab_pin.sym} 580 300 0 1 {name=l15 lab=VREF}
-C {lab_pin.sym} 620 330 0 0 {name=l16 lab=VSS}
-C {lab_pin.sym} 620 300 0 0 {name=l17 lab=VSS}
-T {MCB: copy of MREF, 20 uA through RCAS} 540 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MCAS l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l18 lab=X}
-C {lab_pin.sym} 880 300 0 1 {name=l19 lab=CASG}
-C {lab_pin.sym} 920 330 0 0 {name=l20 lab=D1}
-C {lab_pin.sym} 920 300 0 0 {name=l21 lab=VSS}
-T {MCAS: cascode, keeps gm1's output conductance off X} 840 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M1 l=0.13u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l22 lab=D1}
-C {lab_pin.sym} -20 600 0 1 {name=l23 lab=G1}
-C {lab_pin.sym} 20 630 0 0 {name=l24 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l25 lab=VSS}
-T {M1: gm1, always-on part, about 0.3 mA at its low Vds} -60 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M1B0 l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l26 lab=D1}
-C {lab_pin.sym} 280 600 0 1 {name=l27 lab=G1}
-C {lab_pin.sym} 320 630 0 0 {name=l28 lab=S0}
-C {lab_pin.sym} 320 600 0 0 {name=l29 lab=VSS}
-T {M1B0: gm1 bit 0, a fifth of M1} 240 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M1B1 l=0.13u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l30 lab=D1}
-C {lab_pin.sym} 580 600 0 1 {name=l31 lab=G1}
-C {lab_pin.sym} 620 630 0 0 {name=l32 lab=S1}
-C {lab_pin.sym} 620 600 0 0 {name=l33 lab=VSS}
-T {M1B1: gm1 bit 1, twice bit 0} 540 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M1B2 l=0.13u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l34 lab=D1}
-C {lab_pin.sym} 880 600 0 1 {name=l35 lab=G1}
-C {lab_pin.sym} 920 630 0 0 {name=l36 lab=S2}
-C {lab_pin.sym} 920 600 0 0 {name=l37 lab=VSS}
-T {M1B2: gm1 bit 2, four times bit 0} 840 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MSW0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l38 lab=S0}
-C {lab_pin.sym} -20 900 0 1 {name=l39 lab=TUNE0}
-C {lab_pin.sym} 20 930 0 0 {name=l40 lab=VSS}
-C {lab_pin.sym} 20 900 0 0 {name=l41 lab=VSS}
-T {MSW0: bit 0 switch, as wide as its branch} -60 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=MSW1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 870 0 0 {name=l42 lab=S1}
-C {lab_pin.sym} 280 900 0 1 {name=l43 lab=TUNE1}
-C {lab_pin.sym} 320 930 0 0 {name=l44 lab=VSS}
-C {lab_pin.sym} 320 900 0 0 {name=l45 lab=VSS}
-T {MSW1: bit 1 switch, as wide as its branch} 240 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MSW2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 870 0 0 {name=l46 lab=S2}
-C {lab_pin.sym} 580 900 0 1 {name=l47 lab=TUNE2}
-C {lab_pin.sym} 620 930 0 0 {name=l48 lab=VSS}
-C {lab_pin.sym} 620 900 0 0 {name=l49 lab=VSS}
-T {MSW2: bit 2 switch, as wide as its branch} 540 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 900 0 0 {name=RG1 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 870 0 0 {name=l50 lab=VREF}
-C {lab_pin.sym} 900 930 0 0 {name=l51 lab=G1}
-T {RG1: 10 kohm gm1 gate bias, light load on G1} 840 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CC1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l52 lab=TANK}
-C {lab_pin.sym} 0 1230 0 0 {name=l53 lab=G1}
-T {CC1: 0.94 pF, several times gm1's gate load} -60 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MPX l=0.2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1230 0 0 {name=l54 lab=X}
-C {lab_pin.sym} 280 1200 0 1 {name=l55 lab=PX}
-C {lab_pin.sym} 320 1170 0 0 {name=l56 lab=VDD}
-C {lab_pin.sym} 320 1200 0 0 {name=l57 lab=VDD}
-T {MPX: X load, a diode at DC only, wide so X sits near 0.55 V} 240 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 1200 0 0 {name=RPX w=0.5e-6 l=58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1170 0 0 {name=l58 lab=X}
-C {lab_pin.sym} 600 1230 0 0 {name=l59 lab=PX}
-T {RPX: 30 kohm, X to load gate, little loss at X} 540 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=CPX model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1170 0 0 {name=l60 lab=VDD}
-C {lab_pin.sym} 900 1230 0 0 {name=l61 lab=PX}
-T {CPX: 0.6 pF, holds the load gate at RF} 840 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MA l=0.2u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l62 lab=VDD}
-C {lab_pin.sym} -20 1500 0 1 {name=l63 lab=GA}
-C {lab_pin.sym} 20 1530 0 0 {name=l64 lab=TL}
-C {lab_pin.sym} 20 1500 0 0 {name=l65 lab=VSS}
-T {MA: gm2 pair, L 0.2 to limit the DIBL imbalance} -60 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=MB l=0.2u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1470 0 0 {name=l66 lab=TANK}
-C {lab_pin.sym} 280 1500 0 1 {name=l67 lab=IGYR}
-C {lab_pin.sym} 320 1530 0 0 {name=l68 lab=TL}
-C {lab_pin.sym} 320 1500 0 0 {name=l69 lab=VSS}
-T {MB: gm2 pair, output into the tank, about 0.2 mA} 240 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1500 0 0 {name=CCX model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 1470 0 0 {name=l70 lab=X}
-C {lab_pin.sym} 600 1530 0 0 {name=l71 lab=GA}
-T {CCX: 0.34 pF, X to the pair} 540 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 1500 0 0 {name=RGA w=0.5e-6 l=58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 1470 0 0 {name=l72 lab=IGYR}
-C {lab_pin.sym} 900 1530 0 0 {name=l73 lab=GA}
-T {RGA: 30 kohm pair gate bias, light load on X} 840 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MT l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=l74 lab=TL}
-C {lab_pin.sym} -20 1800 0 1 {name=l75 lab=VREF}
-C {lab_pin.sym} 20 1830 0 0 {name=l76 lab=VSS}
-C {lab_pin.sym} 20 1800 0 0 {name=l77 lab=VSS}
-T {MT: tail, always-on part, about 0.42 mA} -60 1860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MTB0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1770 0 0 {name=l78 lab=TL}
-C {lab_pin.sym} 280 1800 0 1 {name=l79 lab=VREF}
-C {lab_pin.sym} 320 1830 0 0 {name=l80 lab=ST0}
-C {lab_pin.sym} 320 1800 0 0 {name=l81 lab=VSS}
-T {MTB0: tail bit 0, 4 % steps, keeps the tank current steady} 240 1860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=MTB1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1770 0 0 {name=l82 lab=TL}
-C {lab_pin.sym} 580 1800 0 1 {name=l83 lab=VREF}
-C {lab_pin.sym} 620 1830 0 0 {name=l84 lab=ST1}
-C {lab_pin.sym} 620 1800 0 0 {name=l85 lab=VSS}
-T {MTB1: tail bit 1, twice bit 0} 540 1860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=MTB2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1770 0 0 {name=l86 lab=TL}
-C {lab_pin.sym} 880 1800 0 1 {name=l87 lab=VREF}
-C {lab_pin.sym} 920 1830 0 0 {name=l88 lab=ST2}
-C {lab_pin.sym} 920 1800 0 0 {name=l89 lab=VSS}
-T {MTB2: tail bit 2, four times bit 0} 840 1860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MST0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 0 {name=l90 lab=ST0}
-C {lab_pin.sym} -20 2100 0 1 {name=l91 lab=TUNE0}
-C {lab_pin.sym} 20 2130 0 0 {name=l92 lab=VSS}
-C {lab_pin.sym} 20 2100 0 0 {name=l93 lab=VSS}
-T {MST0: tail bit 0 switch} -60 2160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2100 0 0 {name=MST1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 2070 0 0 {name=l94 lab=ST1}
-C {lab_pin.sym} 280 2100 0 1 {name=l95 lab=TUNE1}
-C {lab_pin.sym} 320 2130 0 0 {name=l96 lab=VSS}
-C {lab_pin.sym} 320 2100 0 0 {name=l97 lab=VSS}
-T {MST1: tail bit 1 switch} 240 2160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2100 0 0 {name=MST2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2070 0 0 {name=l98 lab=ST2}
-C {lab_pin.sym} 580 2100 0 1 {name=l99 lab=TUNE2}
-C {lab_pin.sym} 620 2130 0 0 {name=l100 lab=VSS}
-C {lab_pin.sym} 620 2100 0 0 {name=l101 lab=VSS}
-T {MST2: tail bit 2 switch} 540 2160 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 900 2100 0 0 {name=CWX model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 2070 0 0 {name=l102 lab=X}
-C {lab_pin.sym} 900 2130 0 0 {name=l103 lab=VSS}
-T {CWX: X wire} 840 2160 0 0 0.15 0.15 {}
+T {Written by scripts/draw_gyrator.py} -400 -720 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -560 0 0 {name=p0 lab=TANK}
+C {ipin.sym} -400 -520 0 0 {name=p1 lab=TUNE0}
+C {ipin.sym} -400 -480 0 0 {name=p2 lab=TUNE1}
+C {ipin.sym} -400 -440 0 0 {name=p3 lab=TUNE2}
+C {ipin.sym} -400 -400 0 0 {name=p4 lab=IGYR}
+C {iopin.sym} -400 -360 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -400 -320 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/rppd.sym} 20 -25 0 0 {name=RDV w=1e-6 l=2.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RDV: 14 mV test step across the replica pair} 70 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -85 0 0 {name=l0 lab=IGYR}
+C {lab_pin.sym} 20 40 0 0 {name=l1 lab=VCM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 105 0 0 {name=MD w=1u l=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MD: takes IGYR, sets the pair common mode} 70 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} -60 105 0 1 {name=l2 lab=VCM}
+C {lab_pin.sym} 50 105 0 0 {name=l3 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 360 40 0 0 {name=CVCM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {CVCM: 0.6 pF, quiet pair gates} 410 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 360 -20 0 0 {name=l4 lab=VCM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -155 0 0 {name=PD w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PD: mirror diode of the replica amplifier} 750 -205 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 -155 0 1 {name=l5 lab=RMIR}
+C {lab_pin.sym} 730 -155 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 700 -90 0 0 {name=l7 lab=RMIR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -25 0 0 {name=MRCB w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRCB: equal drain voltage on both halves} 750 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 -25 0 1 {name=l8 lab=CASG}
+C {lab_pin.sym} 730 -25 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 700 40 0 0 {name=l10 lab=DRB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 105 0 0 {name=MRB w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRB: replica of one gm unit} 750 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 105 0 1 {name=l11 lab=VCM}
+C {lab_pin.sym} 730 105 0 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 700 170 0 0 {name=l13 lab=RTAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 235 0 0 {name=MRT w=4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRT: replica tail, master of every tail} 750 185 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 235 0 1 {name=l14 lab=VTAIL}
+C {lab_pin.sym} 730 235 0 0 {name=l15 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -90 0 0 {name=PM w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PM: mirror output into VTAIL} 1090 -140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 960 -90 0 1 {name=l16 lab=RMIR}
+C {lab_pin.sym} 1070 -90 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 1040 -25 0 0 {name=l18 lab=VTAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 40 0 0 {name=MRCA w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRCA: as MRCB} 1090 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 960 40 0 1 {name=l19 lab=CASG}
+C {lab_pin.sym} 1070 40 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 1040 105 0 0 {name=l21 lab=DRA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 170 0 0 {name=MRA w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRA: replica unit, gate 14 mV above MRB} 1090 120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 960 170 0 1 {name=l22 lab=IGYR}
+C {lab_pin.sym} 1070 170 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 1040 230 0 0 {name=l24 lab=RTAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 40 0 0 {name=MIS w=1u l=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MIS: a quarter of IGYR, the current gm x 14 mV must match} 1430 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1300 40 0 1 {name=l25 lab=VCM}
+C {lab_pin.sym} 1410 40 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 1380 -20 0 0 {name=l27 lab=RMIR}
+C {sg13g2_pr/cap_cmim.sym} 1720 40 0 0 {name=CTAIL model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {CTAIL: 0.6 pF dominant pole of the replica loop} 1770 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1720 -20 0 0 {name=l28 lab=VTAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -25 0 0 {name=PG1 w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PG1: turns the tail copy around} 2110 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1980 -25 0 1 {name=l29 lab=PGB}
+C {lab_pin.sym} 2090 -25 0 0 {name=l30 lab=VDD}
+C {lab_pin.sym} 2060 40 0 0 {name=l31 lab=PGB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 105 0 0 {name=MGT w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MGT: half a replica tail} 2110 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1980 105 0 1 {name=l32 lab=VTAIL}
+C {lab_pin.sym} 2090 105 0 0 {name=l33 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -155 0 0 {name=PG2 w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PG2: feeds the gm1 reference} 2450 -205 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2320 -155 0 1 {name=l34 lab=PGB}
+C {lab_pin.sym} 2430 -155 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 2400 -90 0 0 {name=l36 lab=CASG}
+C {sg13g2_pr/rppd.sym} 2400 -25 0 0 {name=RCS w=1e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RCS: 10 kohm, cascode gate above G1REF} 2450 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2400 40 0 0 {name=l37 lab=G1REF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 105 0 0 {name=MGC w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MGC: holds MG at gm1's drain voltage} 2450 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2320 105 0 1 {name=l38 lab=CASG}
+C {lab_pin.sym} 2430 105 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 2400 170 0 0 {name=l40 lab=DG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 235 0 0 {name=MG w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MG: gm1 unit at the replica density} 2450 185 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2320 235 0 1 {name=l41 lab=G1REF}
+C {lab_pin.sym} 2430 235 0 0 {name=l42 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2740 40 0 0 {name=CCAS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {CCAS: 0.6 pF cascode gate decoupling} 2790 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2740 -20 0 0 {name=l43 lab=CASG}
+C {sg13g2_pr/cap_cmim.sym} 3080 -25 0 0 {name=CC1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {CC1: 0.5 pF from the tank to gm1} 3130 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3080 -85 0 0 {name=l44 lab=TANK}
+C {lab_pin.sym} 3080 40 0 0 {name=l45 lab=G1}
+C {sg13g2_pr/rppd.sym} 3080 105 0 0 {name=RG1 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RG1: 10 kohm gm1 gate bias} 3130 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3080 165 0 0 {name=l46 lab=G1REF}
+C {sg13g2_pr/rppd.sym} 3420 -155 0 0 {name=RSX w=4e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RSX: degenerates MPX, which quiets X} 3470 -205 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3420 -90 0 0 {name=l47 lab=SX}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -25 0 0 {name=MPX w=48u l=0.3u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPX: X load, a current source at RF} 3470 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3340 -25 0 1 {name=l48 lab=PX}
+C {lab_pin.sym} 3450 -25 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 3420 40 0 0 {name=l50 lab=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 105 0 0 {name=MCAS w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MCAS: keeps gm1's output conductance off X} 3470 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3340 105 0 1 {name=l51 lab=CASG}
+C {lab_pin.sym} 3450 105 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 3420 170 0 0 {name=l53 lab=D1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 235 0 0 {name=M1 w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: gm1, always-on part} 3470 185 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3340 235 0 1 {name=l54 lab=G1}
+C {lab_pin.sym} 3450 235 0 0 {name=l55 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3760 -25 0 0 {name=CPX model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {CPX: 0.6 pF, holds the load gate at RF} 3810 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3760 40 0 0 {name=l56 lab=PX}
+C {sg13g2_pr/rppd.sym} 3760 105 0 0 {name=RPX w=0.5e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RPX: 40 kohm, MPX a diode at DC only} 3810 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3760 165 0 0 {name=l57 lab=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4080 -25 0 0 {name=M1B0 w=3u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1B0: gm1 bit 0} 4150 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4020 -25 0 1 {name=l58 lab=G1}
+C {lab_pin.sym} 4130 -25 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 4100 -85 0 0 {name=l60 lab=D1}
+C {lab_pin.sym} 4100 40 0 0 {name=l61 lab=S10}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4080 105 0 0 {name=MS10 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MS10: bit 0 switch} 4150 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4020 105 0 1 {name=l62 lab=TUNE0}
+C {lab_pin.sym} 4130 105 0 0 {name=l63 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4420 -25 0 0 {name=M1B1 w=6u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1B1: gm1 bit 1} 4490 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4360 -25 0 1 {name=l64 lab=G1}
+C {lab_pin.sym} 4470 -25 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 4440 -85 0 0 {name=l66 lab=D1}
+C {lab_pin.sym} 4440 40 0 0 {name=l67 lab=S11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4420 105 0 0 {name=MS11 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MS11: bit 1 switch} 4490 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4360 105 0 1 {name=l68 lab=TUNE1}
+C {lab_pin.sym} 4470 105 0 0 {name=l69 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4760 -25 0 0 {name=M1B2 w=12u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1B2: gm1 bit 2} 4830 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4700 -25 0 1 {name=l70 lab=G1}
+C {lab_pin.sym} 4810 -25 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 4780 -85 0 0 {name=l72 lab=D1}
+C {lab_pin.sym} 4780 40 0 0 {name=l73 lab=S12}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4760 105 0 0 {name=MS12 w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MS12: bit 2 switch} 4830 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4700 105 0 1 {name=l74 lab=TUNE2}
+C {lab_pin.sym} 4810 105 0 0 {name=l75 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5120 40 0 0 {name=CX model=cap_cmim w=1e-6 l=1e-6 m=1 spiceprefix=X}
+T {CX: trim of C2} 5170 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 5120 -20 0 0 {name=l76 lab=X}
+C {sg13g2_pr/cap_cmim.sym} 5460 -25 0 0 {name=CCX model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+T {CCX: 0.34 pF, X to the pair} 5510 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 5460 -85 0 0 {name=l77 lab=X}
+C {lab_pin.sym} 5460 40 0 0 {name=l78 lab=GA}
+C {sg13g2_pr/rppd.sym} 5460 105 0 0 {name=RGA w=0.5e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RGA: 40 kohm pair gate bias} 5510 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 5460 165 0 0 {name=l79 lab=VCM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5780 -25 0 0 {name=MA w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MA: gm2 pair, senses X} 5850 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 5720 -25 0 1 {name=l80 lab=GA}
+C {lab_pin.sym} 5830 -25 0 0 {name=l81 lab=VSS}
+C {lab_pin.sym} 5800 40 0 0 {name=l82 lab=TS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5780 105 0 0 {name=MT w=22u l=0.5u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MT: tail, always-on part} 5850 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 5720 105 0 1 {name=l83 lab=VTAIL}
+C {lab_pin.sym} 5830 105 0 0 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6120 40 0 0 {name=MB w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MB: gm2 pair, returns current to the tank} 6190 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 6060 40 0 1 {name=l85 lab=VCM}
+C {lab_pin.sym} 6170 40 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 6140 -20 0 0 {name=l87 lab=TANK}
+C {lab_pin.sym} 6140 100 0 0 {name=l88 lab=TS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 -25 0 0 {name=MTB0 w=4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MTB0: tail bit 0} 6530 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 6400 -25 0 1 {name=l89 lab=VTAIL}
+C {lab_pin.sym} 6510 -25 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 6480 -85 0 0 {name=l91 lab=TS}
+C {lab_pin.sym} 6480 40 0 0 {name=l92 lab=ST0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 105 0 0 {name=MST0 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MST0: tail bit 0 switch} 6530 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 6400 105 0 1 {name=l93 lab=TUNE0}
+C {lab_pin.sym} 6510 105 0 0 {name=l94 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -25 0 0 {name=MTB1 w=8u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MTB1: tail bit 1} 6870 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 6740 -25 0 1 {name=l95 lab=VTAIL}
+C {lab_pin.sym} 6850 -25 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 6820 -85 0 0 {name=l97 lab=TS}
+C {lab_pin.sym} 6820 40 0 0 {name=l98 lab=ST1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 105 0 0 {name=MST1 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MST1: tail bit 1 switch} 6870 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 6740 105 0 1 {name=l99 lab=TUNE1}
+C {lab_pin.sym} 6850 105 0 0 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7140 -25 0 0 {name=MTB2 w=16u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MTB2: tail bit 2} 7210 -75 0 0 0.15 0.15 {}
+C {lab_pin.sym} 7080 -25 0 1 {name=l101 lab=VTAIL}
+C {lab_pin.sym} 7190 -25 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 7160 -85 0 0 {name=l103 lab=TS}
+C {lab_pin.sym} 7160 40 0 0 {name=l104 lab=ST2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7140 105 0 0 {name=MST2 w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MST2: tail bit 2 switch} 7210 55 0 0 0.15 0.15 {}
+C {lab_pin.sym} 7080 105 0 1 {name=l105 lab=TUNE2}
+C {lab_pin.sym} 7190 105 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} -200 -560 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} -200 640 0 1 {name=l108 lab=VSS}
+N 20 -85 20 -55 {lab=IGYR}
+N 20 5 20 40 {lab=VCM}
+N 20 40 20 75 {lab=VCM}
+N -20 105 -60 105 {lab=VCM}
+N 20 105 50 105 {lab=VSS}
+N 20 135 20 640 {lab=VSS}
+N 360 -20 360 10 {lab=VCM}
+N 360 70 360 640 {lab=VSS}
+N 660 -155 620 -155 {lab=RMIR}
+N 700 -155 730 -155 {lab=VDD}
+N 700 -560 700 -185 {lab=VDD}
+N 700 -125 700 -90 {lab=RMIR}
+N 700 -90 700 -55 {lab=RMIR}
+N 660 -25 620 -25 {lab=CASG}
+N 700 -25 730 -25 {lab=VSS}
+N 700 5 700 40 {lab=DRB}
+N 700 40 700 75 {lab=DRB}
+N 660 105 620 105 {lab=VCM}
+N 700 105 730 105 {lab=VSS}
+N 700 135 700 170 {lab=RTAIL}
+N 700 170 700 205 {lab=RTAIL}
+N 660 235 620 235 {lab=VTAIL}
+N 700 235 730 235 {lab=VSS}
+N 700 265 700 640 {lab=VSS}
+N 1000 -90 960 -90 {lab=RMIR}
+N 1040 -90 1070 -90 {lab=VDD}
+N 1040 -560 1040 -120 {lab=VDD}
+N 1040 -60 1040 -25 {lab=VTAIL}
+N 1040 -25 1040 10 {lab=VTAIL}
+N 1000 40 960 40 {lab=CASG}
+N 1040 40 1070 40 {lab=VSS}
+N 1040 70 1040 105 {lab=DRA}
+N 1040 105 1040 140 {lab=DRA}
+N 1000 170 960 170 {lab=IGYR}
+N 1040 170 1070 170 {lab=VSS}
+N 1040 200 1040 230 {lab=RTAIL}
+N 1340 40 1300 40 {lab=VCM}
+N 1380 40 1410 40 {lab=VSS}
+N 1380 -20 1380 10 {lab=RMIR}
+N 1380 70 1380 640 {lab=VSS}
+N 1720 -20 1720 10 {lab=VTAIL}
+N 1720 70 1720 640 {lab=VSS}
+N 2020 -25 1980 -25 {lab=PGB}
+N 2060 -25 2090 -25 {lab=VDD}
+N 2060 -560 2060 -55 {lab=VDD}
+N 2060 5 2060 40 {lab=PGB}
+N 2060 40 2060 75 {lab=PGB}
+N 2020 105 1980 105 {lab=VTAIL}
+N 2060 105 2090 105 {lab=VSS}
+N 2060 135 2060 640 {lab=VSS}
+N 2360 -155 2320 -155 {lab=PGB}
+N 2400 -155 2430 -155 {lab=VDD}
+N 2400 -560 2400 -185 {lab=VDD}
+N 2400 -125 2400 -90 {lab=CASG}
+N 2400 -90 2400 -55 {lab=CASG}
+N 2400 5 2400 40 {lab=G1REF}
+N 2400 40 2400 75 {lab=G1REF}
+N 2360 105 2320 105 {lab=CASG}
+N 2400 105 2430 105 {lab=VSS}
+N 2400 135 2400 170 {lab=DG}
+N 2400 170 2400 205 {lab=DG}
+N 2360 235 2320 235 {lab=G1REF}
+N 2400 235 2430 235 {lab=VSS}
+N 2400 265 2400 640 {lab=VSS}
+N 2740 -20 2740 10 {lab=CASG}
+N 2740 70 2740 640 {lab=VSS}
+N 3080 -85 3080 -55 {lab=TANK}
+N 3080 5 3080 40 {lab=G1}
+N 3080 40 3080 75 {lab=G1}
+N 3080 135 3080 165 {lab=G1REF}
+N 3420 -560 3420 -185 {lab=VDD}
+N 3420 -125 3420 -90 {lab=SX}
+N 3420 -90 3420 -55 {lab=SX}
+N 3380 -25 3340 -25 {lab=PX}
+N 3420 -25 3450 -25 {lab=VDD}
+N 3420 5 3420 40 {lab=X}
+N 3420 40 3420 75 {lab=X}
+N 3380 105 3340 105 {lab=CASG}
+N 3420 105 3450 105 {lab=VSS}
+N 3420 135 3420 170 {lab=D1}
+N 3420 170 3420 205 {lab=D1}
+N 3380 235 3340 235 {lab=G1}
+N 3420 235 3450 235 {lab=VSS}
+N 3420 265 3420 640 {lab=VSS}
+N 3760 -560 3760 -55 {lab=VDD}
+N 3760 5 3760 40 {lab=PX}
+N 3760 40 3760 75 {lab=PX}
+N 3760 135 3760 165 {lab=X}
+N 4060 -25 4020 -25 {lab=G1}
+N 4100 -25 4130 -25 {lab=VSS}
+N 4100 -85 4100 -55 {lab=D1}
+N 4100 5 4100 40 {lab=S10}
+N 4100 40 4100 75 {lab=S10}
+N 4060 105 4020 105 {lab=TUNE0}
+N 4100 105 4130 105 {lab=VSS}
+N 4100 135 4100 640 {lab=VSS}
+N 4400 -25 4360 -25 {lab=G1}
+N 4440 -25 4470 -25 {lab=VSS}
+N 4440 -85 4440 -55 {lab=D1}
+N 4440 5 4440 40 {lab=S11}
+N 4440 40 4440 75 {lab=S11}
+N 4400 105 4360 105 {lab=TUNE1}
+N 4440 105 4470 105 {lab=VSS}
+N 4440 135 4440 640 {lab=VSS}
+N 4740 -25 4700 -25 {lab=G1}
+N 4780 -25 4810 -25 {lab=VSS}
+N 4780 -85 4780 -55 {lab=D1}
+N 4780 5 4780 40 {lab=S12}
+N 4780 40 4780 75 {lab=S12}
+N 4740 105 4700 105 {lab=TUNE2}
+N 4780 105 4810 105 {lab=VSS}
+N 4780 135 4780 640 {lab=VSS}
+N 5120 -20 5120 10 {lab=X}
+N 5120 70 5120 640 {lab=VSS}
+N 5460 -85 5460 -55 {lab=X}
+N 5460 5 5460 40 {lab=GA}
+N 5460 40 5460 75 {lab=GA}
+N 5460 135 5460 165 {lab=VCM}
+N 5760 -25 5720 -25 {lab=GA}
+N 5800 -25 5830 -25 {lab=VSS}
+N 5800 -560 5800 -55 {lab=VDD}
+N 5800 5 5800 40 {lab=TS}
+N 5800 40 5800 75 {lab=TS}
+N 5760 105 5720 105 {lab=VTAIL}
+N 5800 105 5830 105 {lab=VSS}
+N 5800 135 5800 640 {lab=VSS}
+N 6100 40 6060 40 {lab=VCM}
+N 6140 40 6170 40 {lab=VSS}
+N 6140 -20 6140 10 {lab=TANK}
+N 6140 70 6140 100 {lab=TS}
+N 6440 -25 6400 -25 {lab=VTAIL}
+N 6480 -25 6510 -25 {lab=VSS}
+N 6480 -85 6480 -55 {lab=TS}
+N 6480 5 6480 40 {lab=ST0}
+N 6480 40 6480 75 {lab=ST0}
+N 6440 105 6400 105 {lab=TUNE0}
+N 6480 105 6510 105 {lab=VSS}
+N 6480 135 6480 640 {lab=VSS}
+N 6780 -25 6740 -25 {lab=VTAIL}
+N 6820 -25 6850 -25 {lab=VSS}
+N 6820 -85 6820 -55 {lab=TS}
+N 6820 5 6820 40 {lab=ST1}
+N 6820 40 6820 75 {lab=ST1}
+N 6780 105 6740 105 {lab=TUNE1}
+N 6820 105 6850 105 {lab=VSS}
+N 6820 135 6820 640 {lab=VSS}
+N 7120 -25 7080 -25 {lab=VTAIL}
+N 7160 -25 7190 -25 {lab=VSS}
+N 7160 -85 7160 -55 {lab=TS}
+N 7160 5 7160 40 {lab=ST2}
+N 7160 40 7160 75 {lab=ST2}
+N 7120 105 7080 105 {lab=TUNE2}
+N 7160 105 7190 105 {lab=VSS}
+N 7160 135 7160 640 {lab=VSS}
+N -200 -560 700 -560 {lab=VDD}
+N 700 -560 1040 -560 {lab=VDD}
+N 1040 -560 2060 -560 {lab=VDD}
+N 2060 -560 2400 -560 {lab=VDD}
+N 2400 -560 3420 -560 {lab=VDD}
+N 3420 -560 3760 -560 {lab=VDD}
+N 3760 -560 5800 -560 {lab=VDD}
+N -200 640 20 640 {lab=VSS}
+N 20 640 360 640 {lab=VSS}
+N 360 640 700 640 {lab=VSS}
+N 700 640 1380 640 {lab=VSS}
+N 1380 640 1720 640 {lab=VSS}
+N 1720 640 2060 640 {lab=VSS}
+N 2060 640 2400 640 {lab=VSS}
+N 2400 640 2740 640 {lab=VSS}
+N 2740 640 3420 640 {lab=VSS}
+N 3420 640 4100 640 {lab=VSS}
+N 4100 640 4440 640 {lab=VSS}
+N 4440 640 4780 640 {lab=VSS}
+N 4780 640 5120 640 {lab=VSS}
+N 5120 640 5800 640 {lab=VSS}
+N 5800 640 6480 640 {lab=VSS}
+N 6480 640 6820 640 {lab=VSS}
+N 6820 640 7160 640 {lab=VSS}

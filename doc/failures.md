@@ -118,3 +118,33 @@ corner-to-corner part of that error moved the tracking figure by up to 0.27 dB, 
 towards the limit. The bench now reads 250 ns after TEST_ON, within 0.5 % of the final
 change, and takes about 7.5 minutes at one corner, over the 5 minutes allowed a bench; that
 stays open in `signoff/pending`.
+
+## Gyrator, second cut
+
+Figures in this section come from the gyrator block bench (`signoff sim signoff/huia_front.toml
+gyrator_block --corner CORNER --samples 0`) or from a scratch copy of the same deck with the cell
+in plain SPICE.
+
+**f0 fell 44 % at ss_hot with the first replica loop.** The replica pair had a 60 mV test step
+and no cascodes. Its two drains sat 30 to 50 mV apart at ss_hot, and the channel-length
+modulation of the two halves added about a quarter of the difference current that the loop
+holds, so the loop settled with gm about a third low. The pair's common mode near 0.9 V also
+left the IGYR source 0.15 V of headroom at 1.08 V, and IGYR fell to 13 uA. Cascodes MRCA and
+MRCB now hold the two drains together, MGC holds MG at gm1's drain voltage, and MD is shorter,
+so the IGYR node sits near 0.75 V. The ss_hot drop at the middle code fell to about 30 %.
+
+**Codes folded over at ff_cold with MD at L = 2 um.** The pair's common mode fell to about
+0.6 V, the tails' drains to 65 mV, and every tail went into triode, so f0 stopped rising with
+the code (2.09 to 2.14 GHz over the eight codes). MD is now 3.5 um long.
+
+**Codes compressed at tt with a long X load.** MPX at L = 0.5 um with 330 ohm of source
+degeneration put X so low that gm1 and its cascode left saturation at the upper codes, and
+the codes spanned only 1.73 to 2.48 GHz. MPX is now 48 um at L = 0.3 um over 200 ohm, which
+keeps most of the noise gain of the degeneration (noise share 0.54 to 0.48 at tt).
+
+**Unmet: cover at ss_hot and ss_cold, noise share, supply current.** The replica holds gm
+against the rppd test resistor and the MIS to MD ratio, which together move 16 % at ss_hot,
+and the capacitors move 10 %, so f0 still falls about 30 % at ss_hot against the 15 %
+planned. Codes 0 to 7 reach 2.08 GHz at ss_hot (cover_mhz -368) and 2.33 GHz at ss_cold
+(-118). The gyrator's noise share is 0.48 at tt and 0.65 at ff_hot against 0.4, mostly MPX,
+RSX and gm1. The supply current at the top code is 1.69 mA at tt against about 1.2 mA.
