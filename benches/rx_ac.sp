@@ -59,13 +59,12 @@ set devices = ( )
 * lna_input
 set devices = ( $devices n.xdut.xcore.xinput.xmcg.nsg13_lv_nmos )
 * gyrator
-set devices = ( $devices n.xdut.xcore.xgyrator.xmref.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmcb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmcas.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xm1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b1.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xm1b2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmsw0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmsw1.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xmsw2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmpx.nsg13_lv_pmos n.xdut.xcore.xgyrator.xma.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xmb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmt.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmtb0.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xmtb1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmtb2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst0.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xmst1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst2.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmcas.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b0.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xm1b1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xms10.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xms11.nsg13_lv_nmos n.xdut.xcore.xgyrator.xms12.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmpx.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xma.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmt.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmtb0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmtb1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmtb2.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmst0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst2.nsg13_lv_nmos )
 * buffer
 set devices = ( $devices n.xdut.xcore.xbuffer.xmf.nsg13_lv_nmos n.xdut.xcore.xbuffer.xmb.nsg13_lv_nmos n.xdut.xcore.xbuffer.xms.nsg13_lv_nmos )
 * bias_cgm

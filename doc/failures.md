@@ -142,9 +142,54 @@ degeneration put X so low that gm1 and its cascode left saturation at the upper 
 the codes spanned only 1.73 to 2.48 GHz. MPX is now 48 um at L = 0.3 um over 200 ohm, which
 keeps most of the noise gain of the degeneration (noise share 0.54 to 0.48 at tt).
 
-**Unmet: cover at ss_hot and ss_cold, noise share, supply current.** The replica holds gm
-against the rppd test resistor and the MIS to MD ratio, which together move 16 % at ss_hot,
-and the capacitors move 10 %, so f0 still falls about 30 % at ss_hot against the 15 %
-planned. Codes 0 to 7 reach 2.08 GHz at ss_hot (cover_mhz -368) and 2.33 GHz at ss_cold
-(-118). The gyrator's noise share is 0.48 at tt and 0.65 at ff_hot against 0.4, mostly MPX,
-RSX and gm1. The supply current at the top code is 1.69 mA at tt against about 1.2 mA.
+**Cover short at ss_hot and ss_cold.** The replica holds gm against the rppd test resistor
+and the MIS to MD ratio, which move about 18 % at ss_hot, and the capacitors move 10 %. The
+replica pair also sits in triode at ss_hot (Vds - Vdsat about -0.18 V), so a few millivolts
+between its drains adds a difference current that the loop reads as gm, and it settles with
+the replica's gm at 0.16 mS against 0.34 mS at tt. f0 fell about 30 % at ss_hot, and codes 0
+to 7 reached only 2.08 GHz there (cover_mhz -368) and 2.33 GHz at ss_cold (-118). The range
+is now widened instead (below). The loop error at ss_hot stays open.
+
+**Tail bits doubled (tried, not kept).** With tail bits of 8, 16 and 32 um, the top code
+reached 2.30 GHz at ss_hot (cover_mhz -152). f0 rises only about as the fourth root of the
+tail current at the upper codes, so a binary tail ladder gains little at the top.
+
+**gm1 bits doubled (tried, reverted).** With gm1 bits of 6, 12 and 24 um, f0 fell back at the
+top codes (2.59 to 2.52 GHz at tt, 1.83 to 1.78 GHz at ss_hot). MPX's gate-source voltage
+grows with the current, X fell, and MCAS and M1 left saturation. The gm1 bits are now
+small (2, 4 and 6 um).
+
+**Wider X load (tried, reverted).** MPX at 96 um lowered f0 by about 14 % at every code.
+MPX's drain capacitance is a large part of C2.
+
+**Wider replica cascodes (tried, reverted).** MRCA and MRCB at 10 and 20 um lifted the
+replica's drains out of triode at tt, but f0 fell about 6 % at tt and ss_hot (cover_mhz -19
+and -46 at ss_hot).
+
+**Noise share 0.58 with a 40 um pair.** Tuning with the tail alone and a 40 um gm2 pair met
+the cover, but at the middle code gm2 was large and gm1 small, and the share rose from 0.48
+to 0.58 at tt. gm1's always-on part is now 24 um, which puts more of f0 on gm1 and shrinks
+the tank-referred X noise, (ω0·C1/gm1)². The share is 0.37 at tt.
+
+**Tank impedance fell with the larger gm1.** At 24 um gm1's current pulled X down and MCAS
+into triode, and the tank impedance fell from 208 to 170 ohm at tt. RPB from the load gate
+to VSS now holds X about 1.25 times the gate voltage, 60 mV higher at ss_hot, and the
+impedance is back at 191 ohm.
+
+**Linear tail ladders put the middle code low.** Ladders of equal steps (a tail base about
+as large as bit 0) gave the largest f0 steps at the low codes, and the code nearest
+2.45 GHz at tt was 1 or 2. Bit 2 is now 48 um against 6 and 10 um, which keeps tt at code 3.
+
+**Unmet: geometric steps, code 7 saturation, ss_hot noise.** With the corners spanning about
+-30 % to +25 % of tt in f0, a binary ladder cannot give both equal steps and the range, so
+there is a 31 % step between codes 3 and 4 at tt. At ff_hot the nearest code is 185 MHz
+from 2.45 GHz. At code 7 at 1.08 V the gm1 cascode is 87 mV (ss_hot) and 79 mV (ss_cold)
+into triode and the tails 12 to 61 mV, because X sits at 0.34 and 0.32 V with D1 at 0.20 V.
+The noise share is 0.75 at ss_hot, at code 5. The top code draws 2.25 mA at tt.
+**The block bench reads f0 below the chain (open).** In the whole-chain AC bench (`signoff sim
+signoff/huia_front.toml rx_ac --corner CORNER --samples 0`) the same gyrator tunes 1.93 to
+4.07 GHz at tt and 1.41 to 3.06 GHz at ss_hot, 15 to 25 % above the block bench. The tank
+sits at 0.66 V there against 0.47 V on the block bench, whose stand-in sink draws 2.1 mA. In
+the chain the code nearest 2.45 GHz is 1 at tt, and at ss_hot 2.45 GHz falls in the step
+between codes 3 (2.16 GHz) and 4 (2.75 GHz), where the gain is 10.91 dB. The stand-in needs
+the chain's current and DC level before the ladder is centred again.
