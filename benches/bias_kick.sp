@@ -24,11 +24,11 @@ vtune2 tune2 0 0
 ikcore 0 xbias.nb pulse(0 {kick_core} 1u 1n 1n 20n 1)
 ikicg 0 xbias.vs pulse(0 {kick_icg} 1u 1n 1n 20n 1)
 ikreplica 0 xbias.vt pulse(0 {kick_replica} 50n 1n 1n 20n 1)
-* a bias loop inside the gyrator gets its kick here, on the node named in the last run below
-ikgyrator 0 xcore.tank pulse(0 {kick_gyrator} 1u 1n 1n 20n 1)
+* the gyrator's replica loop, at its error node
+ikgyrator 0 xcore.xgyrator.vtail pulse(0 {kick_gyrator} 1u 1n 1n 20n 1)
 
 .control
-save v(xbias.nb) v(xbias.vs) v(xbias.vt)
+save v(xbias.nb) v(xbias.vs) v(xbias.vt) v(xcore.xgyrator.vtail)
 
 alterparam kick_core = 1u
 reset
@@ -49,6 +49,10 @@ tran 0.05n 0.4u 0 0.05n
 wrdata kick_replica.txt v(xbias.vt)
 alterparam kick_replica = 0
 
-* the gyrator's own bias loop: set kick_gyrator, its node above and in save, and write kick_gyrator.txt
+alterparam kick_gyrator = 1u
+reset
+tran 2n 21u
+wrdata kick_gyrator.txt v(xcore.xgyrator.vtail)
+alterparam kick_gyrator = 0
 .endc
 .end

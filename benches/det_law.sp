@@ -1,7 +1,7 @@
 det_law: detector with its bias cell, RX tone off, then at two levels 3 dB apart
 * Runs in about 30 s at one corner on one core.
 
-xbias vgcg igyr ibuf idet vdd 0 bias_cgm
+xbias vgcg icg igm igyr ibuf idet vdd 0 bias_cgm
 xdet rx det en idet vddd 0 detector
 vdd vdd 0 {vdd}
 vddd vddd vdd dc 0

@@ -14,10 +14,11 @@ xdut ant tx rx det mode0 mode1 tune0 tune1 tune2 clk rst_n vdd 0 huia_front
 * then the tester's 50 ohm alone
 * TX: the PA's -10 dBm (0.2 V EMF) once the logic holds TEST
 * timeline (ns): RX from 109 with the ANT tone from 115 to 160, TEST_OFF from 297, where DET
-* powers up, the TX tone from 470, DET read from 480 to 500, MODE to TEST_ON at 500, TEST_ON
-* from 547, DET read from 660 to 680: DET's slowest node settles with a time constant of at
-* most about 28 ns (ss_cold, on the det_law bench), so 113 ns leaves it within 2 % of its change
-.param ant_on=115n ant_off=160n tx_on=470n mode_on=500n
+* powers up, the TX tone from 710, DET read from 720 to 740, MODE to TEST_ON at 750, TEST_ON
+* from 797, DET read from 980 to 1000. DET's power-up is slew limited at ss_cold and takes
+* about 380 ns from the enable, and its small-signal time constant is up to 43 ns there
+* (det_law), so the reads leave it within about 1 % of its change.
+.param ant_on=115n ant_off=160n tx_on=710n mode_on=750n
 vant ant_ac 0 dc 0 ac 1
 bant ant_src ant_ac v = 6.32m*sin(6.283185307*2.45g*time)*(time > {ant_on})*(time < {ant_off})
 vtx tx_ac 0 dc 0
@@ -61,14 +62,14 @@ echo "search_gain_db = $&search_gain_db"
 alterparam code = $&best
 reset
 alter @vsearch[dc] = 0
-tran 10p 680n 0 1n
+tran 10p 1000n 0 1n
 meas tran rx_gate_v find v(xdut.grx) at=160n
-meas tran lb_gate_off_v find v(xdut.glb) at=500n
-meas tran lb_gate_on_v find v(xdut.glb) at=680n
-meas tran det_en_v find v(xdut.det_en) at=500n
+meas tran lb_gate_off_v find v(xdut.glb) at=740n
+meas tran lb_gate_on_v find v(xdut.glb) at=1000n
+meas tran det_en_v find v(xdut.det_en) at=740n
 * the logic's reset and test-state sequences as the switch sees them
 meas tran det_en_reset_v find v(xdut.det_en) at=30n
-meas tran txsh_test_max_v max v(xdut.gtxsh) from=480n to=680n
+meas tran txsh_test_max_v max v(xdut.gtxsh) from=720n to=1000n
 wrdata loopback.txt v(rx) v(ant_src) v(det)
 .endc
 .end

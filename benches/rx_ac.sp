@@ -21,7 +21,7 @@ let best_gain = 0
 while code < 8
   alterparam code = $&code
   reset
-  ac lin 331 1.2g 4.5g
+  ac lin 541 0.6g 6g
   set file = code{$&code}.txt
   wrdata $file v(rx) v(ant)
   ac lin 1 2.45g 2.45g
@@ -45,7 +45,7 @@ ac lin 17 2.40g 2.48g
 wrdata band.txt v(rx) v(ant)
 alter @vant[acmag] = 0
 alter @itank[acmag] = 1
-ac lin 331 1.2g 4.5g
+ac lin 541 0.6g 6g
 wrdata tank.txt v(xdut.xcore.tank)
 alter @itank[acmag] = 0
 alter @idrain[acmag] = 1
@@ -66,13 +66,17 @@ set devices = ( $devices n.xdut.xcore.xinput.xmcg.nsg13_lv_nmos n.xdut.xcore.xin
 set devices = ( $devices n.xdut.xcore.xinput.xmgt.nsg13_lv_nmos n.xdut.xcore.xinput.xmgc.nsg13_lv_nmos n.xdut.xcore.xinput.xmcs.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xcore.xinput.xmgd.nsg13_lv_nmos )
 * gyrator
-set devices = ( $devices n.xdut.xcore.xgyrator.xmref.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmcb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmcas.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xm1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b1.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xm1b2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmsw0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmsw1.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xmsw2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmpx.nsg13_lv_pmos n.xdut.xcore.xgyrator.xma.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xmb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmt.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmtb0.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xmtb1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmtb2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst0.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xmst1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst2.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmcas.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b0.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xm1b1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xms10.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xms11.nsg13_lv_nmos n.xdut.xcore.xgyrator.xms12.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmpx.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xma.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmt.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmtb0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmtb1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmtb2.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmst0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst2.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmd.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmg.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmgc.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmgt.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmis.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmra.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmrb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmrca.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmrcb.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmrt.nsg13_lv_nmos n.xdut.xcore.xgyrator.xpd.nsg13_lv_pmos n.xdut.xcore.xgyrator.xpg1.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xpg2.nsg13_lv_pmos n.xdut.xcore.xgyrator.xpm.nsg13_lv_pmos )
 * buffer
 set devices = ( $devices n.xdut.xcore.xbuffer.xmf.nsg13_lv_nmos n.xdut.xcore.xbuffer.xmb.nsg13_lv_nmos n.xdut.xcore.xbuffer.xms.nsg13_lv_nmos )
 * bias_cgm

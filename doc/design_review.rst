@@ -183,3 +183,133 @@ figure that showed them.
        a²/(8·n·UT), and the 0.3 dB temperature term does not hold with the kit's
        constant-gm current, which rises only about as T^1.1.
      - The tracking budget takes the n² law, and the readout current must rise about as T².
+
+Review of the second cut of the LNA core
+----------------------------------------
+
+The first cut missed its noise figure, S11 and code range, so the LNA core was planned again
+with a current sink under the CG source, the CG's own R_D, and two cascoded transconductors
+(gm_t from the CG drain, gm_c from the CG source) that cancel the CG's channel noise on the
+tank. That plan was read by one reviewer with only the specification, the plan, the locked
+limits and the kit notes, who worked each case by hand. Its findings follow, with the figure
+that now covers each. The figures in the last column are printed by the named bench at every
+corner; the values quoted are from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R2-1
+     - The CG drain carries 0.20 to 0.25 pF, not 0.13 pF, so with R_D = 250 ohm the drain
+       pole sits at 0.93 to 1.3·f0 and costs 2 to 3.3 dB of gain and 1.4 times the noise
+       after the CG drain.
+     - high
+     - CG at L = 0.13 um, gm_t at a small size, no coupling capacitor's bottom plate on
+       the drain, R_D of 225 ohm.
+     - ``rx_ac.cg_drain_pole_ghz`` (R_D against the drain's capacitance, from an AC run)
+       and ``rx_ac.gain_min_db``
+   * - R2-2
+     - With the CG's current following VDD over rppd, a 50 ohm centre becomes 59.5 ohm at
+       ss_hot, and the shunt capacitance with a sink is 0.81 to 0.85 pF, so S11 is about
+       -9.2 dB at ss_hot and worse with wiring.
+     - high
+     - Real part centred at 44 ohm at tt, one shunt budget of 0.85 pF. Not reached: the
+       CG gives about 23 mS at 2 mA, and the input is 62 ohm in parallel with 0.96 pF at
+       tt. Two more attempts (a larger sink with a lower R_D, and more CG current) are in
+       the design failures. S11 is listed as unmet.
+     - ``rx_ac.zin_par_ohm`` and ``rx_ac.zin_par_pf`` at ANT at 2.48 GHz, with
+       ``rx_ac.s11_max_db``
+   * - R2-3
+     - A CG stage with gm_t alone misses 8 dB at ss_hot (8.0 to 8.8 dB), because the CG's
+       source-to-drain gain is R_D/Rs and the switch loss adds 1.1 dB at 378 K.
+     - high
+     - The noise-cancelling branch gm_c is built. The block bench's line-by-line noise is
+       in the next table. NF meets 8 dB at tt, ss_cold and ff_cold and misses at ss_hot
+       and ff_hot, where gm_c's line is 2.6 times the plan's and the gyrator's grows.
+     - ``rx_noise.nf_db`` with each device's share, and ``lna_input_block``
+   * - R2-4
+     - gm_c at 35 mS adds about 0.29 pF at the input, and its 2.7 mA would need a 125 ohm
+       feed that pulls Q to about 0.4.
+     - high
+     - gm_c of 108 um at about 1.75 mA inside the one input budget, its DC through a 200 ohm rppd feed that is also the tank's loss (Rp about
+       200 ohm, Q 0.6 to 1.0).
+     - ``rx_ac.zin_par_pf``, ``rx_ac.tank_q``, ``tank_kick.decay_db`` and
+       ``rx_kstab.k_min`` at every code
+   * - R2-5
+     - At 16 to 19 dB of gain the gm2 pair could not deliver ω0·C1·v_T from its tail, so
+       P1dB came to -32 to -40 dBm, near the -40 dBm loopback tone.
+     - medium
+     - gm2's tail is binary weighted with the code and about 0.6 mA at the middle code.
+       The chain's gain is 10 to 13 dB, not the planned 16 dB.
+     - ``lna_p1db.p1db_dbm`` (stretch row) at every corner, and ``loopback.track_db``
+
+Input stage on its block bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lna_input_block bench drives RXS from 50 ohm with 0.39 pF for the pad and the switch,
+and loads the stage with the real gyrator, follower and bias cell. Its noise factor above 1,
+referred to RXS with the source at 290 K, came out as follows, against the plan's lines
+(`signoff sim signoff/huia_front.toml lna_input_block --corner tt,ss_hot,ff_hot --samples 0`
+on the design as committed with this table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Line
+     - tt
+     - ss_hot
+     - ff_hot
+     - Plan, tt and ss_hot
+   * - CG channel, after cancellation
+     - < 0.04
+     - < 0.1
+     - < 0.04
+     - 0.1, 0.15
+   * - Sink, its degeneration and mirror
+     - 0.55
+     - 0.55
+     - 0.68
+     - 0.6, 0.55
+   * - R_D
+     - 0.26
+     - 0.31
+     - 0.34
+     - 0.3, 0.4
+   * - gm_c
+     - 1.38
+     - 1.87
+     - 1.80
+     - 0.7, 0.9
+   * - gm_t
+     - 0.31
+     - 0.42
+     - 0.40
+     - 0.2, 0.25
+   * - Gyrator and tank feed
+     - 0.91
+     - 2.19
+     - 1.01
+     - 0.7, 0.9
+   * - Follower, cascode and bias
+     - 0.26
+     - 0.29
+     - 0.44
+     - 0.25, 0.35
+   * - Sum (core NF)
+     - 3.79 (6.8 dB)
+     - 6.00 (8.4 dB)
+     - 4.80 (7.6 dB)
+     - 2.85, 3.5
+
+The CG's own noise cancels as planned. gm_c's line is twice the plan's. A wider gm_c (140
+against 108 um) lowered the block's NF at tt from 7.6 to 7.3 dB but added 50 fF at the input,
+which is already over its budget, so it was not kept. At ss_hot the gyrator's
+replica pair leaves saturation and the gyrator's line rises to 1.45. The input is 60 ohm in
+parallel with 1.09 pF at RXS at tt (70.5 ohm and 1.03 pF at ss_hot), and the CG drain's pole
+is 5.3 GHz at tt and 4.9 GHz at ss_hot, above 1.5·f0 at every corner.

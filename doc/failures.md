@@ -179,6 +179,16 @@ larger sink's drain added capacitance: at tt the input went from 62.4 ohm and 0.
 real part needs more CG transconductance at the same capacitance, which this stage at
 L = 0.13 um does not give at 2 mA.
 
+**More CG current with a lower R_D (tried, reverted).** ICG was raised by a quarter (RV
+from 11.5 to 9.2 um of rppd) so the CG runs at about 2.4 mA, R_D was lowered from 225 to
+200 ohm to keep its drop, and gm_t widened from 24 to 28 um to keep the cancellation. At tt
+the input went from 62.4 ohm and 0.957 pF to 57.1 ohm and 0.986 pF, S11 from -8.04 to
+-8.31 dB, and at ss_hot from -7.46 to -7.89 dB, but the gain at ff_hot fell from 10.21 to
+9.70 dB, under the 10 dB row, because the tank's DC level dropped with the extra drive
+(`signoff sim signoff/huia_front.toml rx_ac rx_noise --corner tt,ss_hot,ff_hot --samples 0`).
+The CG's gm rises only as the square root of its current here, while the capacitance of the
+wider sink grows with it, so S11 stays unmet.
+
 **Input capacitance of 1.0 to 1.09 pF against 0.85 pF.** At tt the CG source carries the CG's
 Cgs and junction (151 fF), gm_c's Cgs (84 fF), the sink's drain (41 fF), Cin's bottom plate
 through the substrate (about 60 fF) and 40 fF of wiring, on top of the 0.39 pF of the pad and
@@ -203,3 +213,85 @@ with the low-side rppd, so gm_t and gm_c carry 3 mA and the 220 ohm tank feed dr
 to 0.47 V. The cascode is then 76 mV into triode. A 200 ohm feed brings ss_hot to 51 mV of
 margin but does not mend ff_hot, which is unmet. Biasing gm_t and gm_c from a current that
 holds I·R instead of gm would keep the feed's drop, at the cost of their gm over corners.
+
+## Gyrator, second cut
+
+Figures in this section come from the gyrator block bench (`signoff sim signoff/huia_front.toml
+gyrator_block --corner CORNER --samples 0`) or from a scratch copy of the same deck with the cell
+in plain SPICE.
+
+**f0 fell 44 % at ss_hot with the first replica loop.** The replica pair had a 60 mV test step
+and no cascodes. Its two drains sat 30 to 50 mV apart at ss_hot, and the channel-length
+modulation of the two halves added about a quarter of the difference current that the loop
+holds, so the loop settled with gm about a third low. The pair's common mode near 0.9 V also
+left the IGYR source 0.15 V of headroom at 1.08 V, and IGYR fell to 13 uA. Cascodes MRCA and
+MRCB now hold the two drains together, MGC holds MG at gm1's drain voltage, and MD is shorter,
+so the IGYR node sits near 0.75 V. The ss_hot drop at the middle code fell to about 30 %.
+
+**Codes folded over at ff_cold with MD at L = 2 um.** The pair's common mode fell to about
+0.6 V, the tails' drains to 65 mV, and every tail went into triode, so f0 stopped rising with
+the code (2.09 to 2.14 GHz over the eight codes). MD is now 3.5 um long.
+
+**Codes compressed at tt with a long X load.** MPX at L = 0.5 um with 330 ohm of source
+degeneration put X so low that gm1 and its cascode left saturation at the upper codes, and
+the codes spanned only 1.73 to 2.48 GHz. MPX is now 48 um at L = 0.3 um over 200 ohm, which
+keeps most of the noise gain of the degeneration (noise share 0.54 to 0.48 at tt).
+
+**Cover short at ss_hot and ss_cold.** The replica holds gm against the rppd test resistor
+and the MIS to MD ratio, which move about 18 % at ss_hot, and the capacitors move 10 %. The
+replica pair also sits in triode at ss_hot (Vds - Vdsat about -0.18 V), so a few millivolts
+between its drains adds a difference current that the loop reads as gm, and it settles with
+the replica's gm at 0.16 mS against 0.34 mS at tt. f0 fell about 30 % at ss_hot, and codes 0
+to 7 reached only 2.08 GHz there (cover_mhz -368) and 2.33 GHz at ss_cold (-118). The range
+is now widened instead (below). The loop error at ss_hot stays open.
+
+**Tail bits doubled (tried, not kept).** With tail bits of 8, 16 and 32 um, the top code
+reached 2.30 GHz at ss_hot (cover_mhz -152). f0 rises only about as the fourth root of the
+tail current at the upper codes, so a binary tail ladder gains little at the top.
+
+**gm1 bits doubled (tried, reverted).** With gm1 bits of 6, 12 and 24 um, f0 fell back at the
+top codes (2.59 to 2.52 GHz at tt, 1.83 to 1.78 GHz at ss_hot). MPX's gate-source voltage
+grows with the current, X fell, and MCAS and M1 left saturation. The gm1 bits are now
+small (2, 4 and 6 um).
+
+**Wider X load (tried, reverted).** MPX at 96 um lowered f0 by about 14 % at every code.
+MPX's drain capacitance is a large part of C2.
+
+**Wider replica cascodes (tried, reverted).** MRCA and MRCB at 10 and 20 um lifted the
+replica's drains out of triode at tt, but f0 fell about 6 % at tt and ss_hot (cover_mhz -19
+and -46 at ss_hot).
+
+**Noise share 0.58 with a 40 um pair.** Tuning with the tail alone and a 40 um gm2 pair met
+the cover, but at the middle code gm2 was large and gm1 small, and the share rose from 0.48
+to 0.58 at tt. gm1's always-on part is now 24 um, which puts more of f0 on gm1 and shrinks
+the tank-referred X noise, (ω0·C1/gm1)². The share is 0.37 at tt.
+
+**Tank impedance fell with the larger gm1.** At 24 um gm1's current pulled X down and MCAS
+into triode, and the tank impedance fell from 208 to 170 ohm at tt. RPB from the load gate
+to VSS now holds X about 1.25 times the gate voltage, 60 mV higher at ss_hot, and the
+impedance is back at 191 ohm.
+
+**Linear tail ladders put the middle code low.** Ladders of equal steps (a tail base about
+as large as bit 0) gave the largest f0 steps at the low codes, and the code nearest
+2.45 GHz at tt was 1 or 2. Bit 2 is now 48 um against 6 and 10 um, which keeps tt at code 3.
+
+**Unmet: geometric steps, code 7 saturation, ss_hot noise.** With the corners spanning about
+-30 % to +25 % of tt in f0, a binary ladder cannot give both equal steps and the range, so
+there is a 31 % step between codes 3 and 4 at tt. At ff_hot the nearest code is 185 MHz
+from 2.45 GHz. At code 7 at 1.08 V the gm1 cascode is 87 mV (ss_hot) and 79 mV (ss_cold)
+into triode and the tails 12 to 61 mV, because X sits at 0.34 and 0.32 V with D1 at 0.20 V.
+The noise share is 0.75 at ss_hot, at code 5. The top code draws 2.25 mA at tt.
+
+**The block bench reads f0 below the chain.** In the whole-chain AC bench (`signoff sim
+signoff/huia_front.toml rx_ac --corner CORNER --samples 0`) the same gyrator tunes 1.93 to
+4.07 GHz at tt and 1.41 to 3.06 GHz at ss_hot, 15 to 25 % above the block bench. The tank
+sits at 0.66 V there against 0.47 V on the block bench, whose stand-in sink draws 2.1 mA. In
+the chain the code nearest 2.45 GHz is 1 at tt, and at ss_hot 2.45 GHz falls in the step
+between codes 3 (2.16 GHz) and 4 (2.75 GHz), where the gain is 10.91 dB. In the chain with the
+second-cut input stage the codes ran 1.99 to 4.25 GHz at tt, and ff_cold's code 0 sat only
+47 MHz below 2.45 GHz. The range was centred in the chain by adding to C2 instead: CX on X,
+swept over 1, 2.5, 3, 4, 5, 6 and 8 um square with rx_ac at the five corners, brackets
+2.45 GHz at every corner from 1 to 4 um. The worst margin is 148 MHz at 2.5 um (at
+ff_cold) and 139 MHz at 3 um (at ss_cold, with 196 MHz at ff_cold), so 3 um leaves the
+fast corner, where the codes are steepest, more room (`signoff sim signoff/huia_front.toml rx_ac --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`). CX is 3 um square.
