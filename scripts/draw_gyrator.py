@@ -1,159 +1,341 @@
-#!/usr/bin/env python3
-"""Writes xschem/gyrator.sch: devices in columns, VDD rail on top, VSS rail below, stacks wired."""
+# Writes xschem/gyrator.sch as a wired drawing: run `python3 scripts/draw_gyrator.py` from the top folder.
+"""Every device, wire, label and size reason of the gyrator sheet is placed here by hand-picked
+coordinates: VDD rail on top, VSS rail below, common-mode reference, replica amplifier and cascode
+bias on the left, gm1 with its bits, then the gm2 pair with its tail bits, left to right.
+
+Wires are split wherever another wire ends on them, and the script stops if a device pin lies on a
+wire that does not end there (a pin on the middle of a wire is an open in xschem)."""
 
 from pathlib import Path
 
 PR = "sg13g2_pr/"
-RAIL_TOP = -560
-RAIL_BOTTOM = 640
-PITCH = 130
-NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
-PMOS_PINS = {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)}
-TWO_PINS = {"top": (20, -30), "bottom": (20, 30)}
+TOP = -400
+BOT = 500
+NMOS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
+PMOS = {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)}
+TWO = {"P": (0, -30), "M": (0, 30)}
+
+parts = []
+wires = []
+pins = []
+count = {"l": 0}
 
 
-def nmos(name, d, g, s, w, l, ng, note, b="VSS"):
-    return dict(kind="nmos", name=name, pins=dict(D=d, G=g, S=s, B=b), top=d, bottom=s,
-                attrs=f"w={w}u l={l}u ng={ng} m=1 model=sg13_lv_nmos spiceprefix=X", note=note)
+def place(sym, name, x, y, attrs, table, flip, note, note_at):
+    parts.append(f"C {{{sym}}} {x} {y} 0 {1 if flip else 0} {{name={name} {attrs}}}")
+    if note:
+        parts.append(f"T {{{name}: {note}}} {note_at[0]} {note_at[1]} 0 0 0.15 0.15 {{}}")
+    at = {k: (x - dx if flip else x + dx, y + dy) for k, (dx, dy) in table.items()}
+    pins.extend(at.values())
+    return at
 
 
-def pmos(name, s, g, d, w, l, ng, note, b="VDD"):
-    return dict(kind="pmos", name=name, pins=dict(S=s, G=g, D=d, B=b), top=s, bottom=d,
-                attrs=f"w={w}u l={l}u ng={ng} m=1 model=sg13_lv_pmos spiceprefix=X", note=note)
+def nmos(name, x, y, w, l, ng, note, flip=False, note_at=None):
+    attrs = f"w={w}u l={l}u ng={ng} m=1 model=sg13_lv_nmos spiceprefix=X"
+    return place(PR + "sg13_lv_nmos.sym", name, x, y, attrs, NMOS, flip, note,
+                 note_at or (x + 60, y - 45))
 
 
-def rppd(name, p, m, w, l, note):
-    return dict(kind="rppd", name=name, top=p, bottom=m,
-                attrs=f"w={w}e-6 l={l}e-6 model=rppd body=VSS spiceprefix=X b=0 m=1", note=note)
+def pmos(name, x, y, w, l, ng, note, flip=False, note_at=None):
+    attrs = f"w={w}u l={l}u ng={ng} m=1 model=sg13_lv_pmos spiceprefix=X"
+    return place(PR + "sg13_lv_pmos.sym", name, x, y, attrs, PMOS, flip, note,
+                 note_at or (x + 60, y - 45))
 
 
-def cmim(name, top, bottom, side, note):
-    return dict(kind="cmim", name=name, top=top, bottom=bottom,
-                attrs=f"model=cap_cmim w={side}e-6 l={side}e-6 m=1 spiceprefix=X", note=note)
+def rppd(name, x, y, w, l, note, note_at=None):
+    attrs = f"w={w}e-6 l={l}e-6 model=rppd body=VSS spiceprefix=X b=0 m=1"
+    return place(PR + "rppd.sym", name, x, y, attrs, TWO, False, note, note_at or (x + 30, y - 10))
 
 
-# columns from left to right, each from VDD down to VSS
-COLUMNS = [
-    [rppd("RDV", "IGYR", "VCM", 1, 5.5, "RDV: 28 mV test step, large against the pair's offset at ss_hot"),
-     nmos("MD", "VCM", "VCM", "VSS", 1, 3.5, 1, "MD: takes IGYR, sets the pair common mode")],
-    [cmim("CVCM", "VCM", "VSS", 20, "CVCM: 0.6 pF, quiet pair gates")],
-    [pmos("PD", "VDD", "RMIR", "RMIR", 8, 1, 2, "PD: mirror diode of the replica amplifier, long for low CLM"),
-     nmos("MRCB", "RMIR", "CASG", "DRB", 2, 0.13, 2, "MRCB: equal drain voltage on both halves"),
-     nmos("MRB", "DRB", "VCM", "RTAIL", 2, 0.13, 2, "MRB: replica of one gm unit"),
-     nmos("MRT", "RTAIL", "VTAIL", "VSS", 4, 0.5, 2, "MRT: replica tail, master of every tail")],
-    [pmos("PM", "VDD", "RMIR", "VTAIL", 8, 1, 2, "PM: mirror output into VTAIL"),
-     nmos("MRCA", "VTAIL", "CASG", "DRA", 2, 0.13, 2, "MRCA: as MRCB"),
-     nmos("MRA", "DRA", "IGYR", "RTAIL", 2, 0.13, 2, "MRA: replica unit, gate 28 mV above MRB")],
-    [nmos("MIS", "RMIR", "VCM", "VSS", 1, 7, 1, "MIS: half of IGYR, the current gm x 28 mV must match")],
-    [cmim("CTAIL", "VTAIL", "VSS", 20, "CTAIL: 0.6 pF dominant pole of the replica loop")],
-    [pmos("PG1", "VDD", "PGB", "PGB", 4, 0.5, 2, "PG1: turns the tail copy around"),
-     nmos("MGT", "PGB", "VTAIL", "VSS", 2, 0.5, 1, "MGT: half a replica tail")],
-    [pmos("PG2", "VDD", "PGB", "CASG", 4, 0.5, 2, "PG2: feeds the gm1 reference"),
-     rppd("RCS", "CASG", "G1REF", 1, 40, "RCS: 10 kohm, cascode gate above G1REF"),
-     nmos("MGC", "G1REF", "CASG", "DG", 2, 0.13, 2, "MGC: holds MG at gm1's drain voltage"),
-     nmos("MG", "DG", "G1REF", "VSS", 2, 0.13, 2, "MG: gm1 unit at the replica density")],
-    [cmim("CCAS", "CASG", "VSS", 20, "CCAS: 0.6 pF cascode gate decoupling")],
-    [cmim("CC1", "TANK", "G1", 18, "CC1: 0.5 pF from the tank to gm1"),
-     rppd("RG1", "G1", "G1REF", 0.5, 20, "RG1: 10 kohm gm1 gate bias")],
-    [rppd("RSX", "VDD", "SX", 4, 3, "RSX: degenerates MPX, which quiets X"),
-     pmos("MPX", "SX", "PX", "X", 48, 0.3, 12, "MPX: X load, a current source at RF"),
-     nmos("MCAS", "X", "CASG", "D1", 20, 0.13, 10, "MCAS: keeps gm1's output conductance off X"),
-     nmos("M1", "D1", "G1", "VSS", 24, 0.13, 12, "M1: gm1, always-on part, large so X noise is small on the tank")],
-    [cmim("CPX", "VDD", "PX", 20, "CPX: 0.6 pF, holds the load gate at RF"),
-     rppd("RPX", "PX", "X", 0.5, 80, "RPX: 40 kohm, MPX a diode at DC only")],
-    [rppd("RPB", "PX", "VSS", 0.5, 320, "RPB: 160 kohm, with RPX holds X 1.25 x the load gate, 60 mV more for MCAS")],
-    [nmos("M1B0", "D1", "G1", "S10", 2, 0.13, 2, "M1B0: gm1 bit 0, small: X has no headroom for more"),
-     nmos("MS10", "S10", "TUNE0", "VSS", 4, 0.13, 2, "MS10: bit 0 switch")],
-    [nmos("M1B1", "D1", "G1", "S11", 4, 0.13, 4, "M1B1: gm1 bit 1"),
-     nmos("MS11", "S11", "TUNE1", "VSS", 8, 0.13, 4, "MS11: bit 1 switch")],
-    [nmos("M1B2", "D1", "G1", "S12", 6, 0.13, 6, "M1B2: gm1 bit 2"),
-     nmos("MS12", "S12", "TUNE2", "VSS", 16, 0.13, 8, "MS12: bit 2 switch")],
-    [cmim("CX", "X", "VSS", 3, "CX: adds to C2, centres the codes in the chain")],
-    [cmim("CCX", "X", "GA", 15, "CCX: 0.34 pF, X to the pair"),
-     rppd("RGA", "GA", "VCM", 0.5, 80, "RGA: 40 kohm pair gate bias")],
-    [nmos("MA", "VDD", "GA", "TS", 30, 0.13, 15, "MA: gm2 pair, wide so TS keeps the tails saturated at code 7"),
-     nmos("MT", "TS", "VTAIL", "VSS", 6, 0.5, 3, "MT: tail, always-on part, sets code 0")],
-    [nmos("MB", "TANK", "VCM", "TS", 30, 0.13, 15, "MB: gm2 pair, returns current to the tank")],
-    [nmos("MTB0", "TS", "VTAIL", "ST0", 6, 0.5, 3, "MTB0: tail bit 0"),
-     nmos("MST0", "ST0", "TUNE0", "VSS", 6, 0.13, 3, "MST0: tail bit 0 switch")],
-    [nmos("MTB1", "TS", "VTAIL", "ST1", 10, 0.5, 5, "MTB1: tail bit 1"),
-     nmos("MST1", "ST1", "TUNE1", "VSS", 10, 0.13, 5, "MST1: tail bit 1 switch")],
-    [nmos("MTB2", "TS", "VTAIL", "ST2", 48, 0.5, 24, "MTB2: tail bit 2, large so code 7 passes 2.5 GHz at ss_hot"),
-     nmos("MST2", "ST2", "TUNE2", "VSS", 48, 0.13, 24, "MST2: tail bit 2 switch")],
-]
-PORTS = [("iopin", "TANK"), ("ipin", "TUNE0"), ("ipin", "TUNE1"), ("ipin", "TUNE2"),
-         ("ipin", "IGYR"), ("iopin", "VDD"), ("iopin", "VSS")]
-COLUMN_GAP = 340
+def cmim(name, x, y, w, l, note, note_at=None):
+    attrs = f"model=cap_cmim w={w}e-6 l={l}e-6 m=1 spiceprefix=X"
+    return place(PR + "cap_cmim.sym", name, x, y, attrs, TWO, False, note, note_at or (x + 30, y - 10))
 
 
-def main():
-    lines = ["v {xschem version=3.4.8RC file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             "T {Written by scripts/draw_gyrator.py} -400 -720 0 0 0.3 0.3 {}"]
-    for index, (kind, net) in enumerate(PORTS):
-        lines.append(f"C {{{kind}.sym}} -400 {-560 + 40 * index} 0 0 {{name=p{index} lab={net}}}")
-    labels = 0
-    wires = []
-    taps = {"VDD": [], "VSS": []}
-
-    def label(x, y, net, flip):
-        nonlocal labels
-        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if flip else 0} {{name=l{labels} lab={net}}}")
-        labels += 1
-
-    def wire(x1, y1, x2, y2, net):
-        wires.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
-
-    for column, stack in enumerate(COLUMNS):
-        x = column * COLUMN_GAP
-        rail_x = x + 20
-        count = len(stack)
-        first_y = (RAIL_TOP + RAIL_BOTTOM) // 2 - (count - 1) * PITCH // 2
-        for row, part in enumerate(stack):
-            y = first_y + row * PITCH
-            symbol = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "rppd": "rppd", "cmim": "cap_cmim"}[part["kind"]]
-            cx = x if part["kind"] in ("nmos", "pmos") else x + 20
-            lines.append(f"C {{{PR}{symbol}.sym}} {cx} {y} 0 0 {{name={part['name']} {part['attrs']}}}")
-            lines.append(f"T {{{part['note']}}} {x + 70} {y - 50} 0 0 0.15 0.15 {{}}")
-            if part["kind"] in ("nmos", "pmos"):
-                gate = part["pins"]["G"]
-                wire(x - 20, y, x - 60, y, gate)
-                label(x - 60, y, gate, True)
-                body = part["pins"]["B"]
-                wire(x + 20, y, x + 50, y, body)
-                label(x + 50, y, body, False)
-            top_y, bottom_y = y - 30, y + 30
-            if row == 0:
-                if part["top"] == "VDD":
-                    wire(rail_x, RAIL_TOP, rail_x, top_y, "VDD")
-                    taps["VDD"].append(rail_x)
-                else:
-                    wire(rail_x, top_y - 30, rail_x, top_y, part["top"])
-                    label(rail_x, top_y - 30, part["top"], False)
-            if row == count - 1:
-                if part["bottom"] == "VSS":
-                    wire(rail_x, bottom_y, rail_x, RAIL_BOTTOM, "VSS")
-                    taps["VSS"].append(rail_x)
-                else:
-                    wire(rail_x, bottom_y, rail_x, bottom_y + 30, part["bottom"])
-                    label(rail_x, bottom_y + 30, part["bottom"], False)
-            else:
-                below = stack[row + 1]
-                assert part["bottom"] == below["top"], (part["name"], below["name"])
-                net = part["bottom"]
-                middle = bottom_y + (PITCH - 60) // 2
-                wire(rail_x, bottom_y, rail_x, middle, net)
-                wire(rail_x, middle, rail_x, y + PITCH - 30, net)
-                label(rail_x, middle, net, False)
-
-    # rails broken at every tap, so that each join is at a wire end
-    for net, rail_y in (("VDD", RAIL_TOP), ("VSS", RAIL_BOTTOM)):
-        points = sorted(set(taps[net]) | {-200})
-        for left, right in zip(points, points[1:]):
-            wire(left, rail_y, right, rail_y, net)
-        label(-200, rail_y, net, True)
-    lines.extend(wires)
-    Path("xschem/gyrator.sch").write_text("\n".join(lines) + "\n")
+def label(x, y, net, left=False):
+    count["l"] += 1
+    parts.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if left else 0} {{name=l{count['l']} lab={net}}}")
+    pins.append((x, y))
 
 
-if __name__ == "__main__":
-    main()
+def port(kind, x, y, net, n, flip=False):
+    parts.append(f"C {{{kind}.sym}} {x} {y} 0 {1 if flip else 0} {{name=p{n} lab={net}}}")
+    pins.append((x, y))
+
+
+def path(net, *points):
+    """A wire through the given points, one segment each."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        assert x1 == x2 or y1 == y2, (net, x1, y1, x2, y2)
+        wires.append((x1, y1, x2, y2, net))
+
+
+def body_to_source(p, right=True):
+    """Bulk tied to the source next to the device, for devices whose source is a rail."""
+    bx, by = p["B"]
+    sx, sy = p["S"]
+    side = 30 if right else -30
+    net = "VSS" if sy > by else "VDD"
+    path(net, (bx, by), (bx + side, by), (bx + side, sy), (sx, sy))
+
+
+def body_label(p, net, right=True):
+    bx, by = p["B"]
+    side = 30 if right else -30
+    path(net, (bx, by), (bx + side, by))
+    label(bx + side, by, net, left=not right)
+
+
+def to_rail(p, pin, rail="VSS"):
+    x, y = p[pin]
+    path(rail, (x, y), (x, BOT if rail == "VSS" else TOP))
+
+
+T = "T {Written by scripts/draw_gyrator.py. Gyrator active inductor: L = C2/(gm1 gm2) on TANK, " \
+    "gm1 and the gm2 tail trimmed by TUNE[2:0]; the replica loop sets the tails.} -100 -560 0 0 0.3 0.3 {}"
+texts = [T]
+for x, head in [(-60, "Common-mode reference"), (340, "Replica amplifier: MRA sees 28 mV more than MRB"),
+                (1010, "Cascode bias"), (1690, "gm1: TANK to X, bits 0 to 2"),
+                (2840, "gm2 pair: X back to TANK, tail bits 0 to 2")]:
+    texts.append(f"T {{{head}}} {x} -470 0 0 0.2 0.2 {{}}")
+
+# ports and rails
+port("iopin", -100, TOP, "VDD", 5, flip=True)
+port("iopin", -100, BOT, "VSS", 6, flip=True)
+port("ipin", -100, 300, "TUNE0", 1)
+port("ipin", -100, 340, "TUNE1", 2)
+port("ipin", -100, 380, "TUNE2", 3)
+path("VDD", (-100, TOP), (3800, TOP))
+path("VSS", (-100, BOT), (3800, BOT))
+
+# common-mode reference: IGYR through RDV into the MD diode; VCM sits 28 mV below IGYR
+port("ipin", 0, -200, "IGYR", 4)
+rdv = rppd("RDV", 100, -150, 1, 5.5, "28 mV test step, large against the pair's offset at ss_hot",
+           note_at=(-60, -270))
+path("IGYR", (0, -200), (100, -200), rdv["P"])
+md = nmos("MD", 80, 0, 1, 3.5, 1, "takes IGYR, sets the pair common mode", note_at=(-60, 60))
+path("VCM", rdv["M"], (100, -60), md["D"])
+path("VCM", md["G"], (60, -60), (100, -60))
+body_to_source(md)
+to_rail(md, "S")
+cvcm = cmim("CVCM", 200, -30, 20, 20, "0.6 pF, quiet pair gates", note_at=(160, 100))
+path("VCM", (100, -60), (200, -60), (260, -60))
+label(260, -60, "VCM")
+to_rail(cvcm, "M")
+
+# replica amplifier: PD-PM mirror, cascoded pair MRB (VCM) and MRA (IGYR), tail MRT driven by VTAIL
+pd = pmos("PD", 580, -300, 8, 1, 2, "mirror diode of the replica amplifier, long for low CLM", flip=True,
+          note_at=(340, -370))
+pm = pmos("PM", 740, -300, 8, 1, 2, "mirror output into VTAIL", note_at=(800, -350))
+to_rail(pd, "S", "VDD")
+to_rail(pm, "S", "VDD")
+body_to_source(pd, right=False)
+body_to_source(pm)
+path("RMIR", pd["G"], pm["G"])
+path("RMIR", pd["G"], (600, -250), (560, -250))
+mrcb = nmos("MRCB", 580, -150, 2, 0.13, 2, "equal drain voltage on both halves", flip=True,
+            note_at=(340, -190))
+mrca = nmos("MRCA", 740, -150, 2, 0.13, 2, "as MRCB", note_at=(800, -140))
+path("RMIR", pd["D"], (560, -250), (560, -220), mrcb["D"])
+body_label(mrcb, "VSS", right=False)
+body_label(mrca, "VSS")
+path("CASG", mrcb["G"], (660, -150), mrca["G"])
+path("CASG", (660, -150), (660, -110))
+label(660, -110, "CASG")
+mis = nmos("MIS", 400, -80, 1, 7, 1, "half of IGYR, the current gm x 28 mV must match",
+           note_at=(240, 130))
+path("RMIR", mis["D"], (420, -220), (560, -220))
+path("VCM", mis["G"], (350, -80))
+label(350, -80, "VCM", left=True)
+body_to_source(mis)
+to_rail(mis, "S")
+mrb = nmos("MRB", 540, 0, 2, 0.13, 2, "replica of one gm unit", note_at=(340, 40))
+mra = nmos("MRA", 780, 0, 2, 0.13, 2, "replica unit, gate 28 mV above MRB", flip=True,
+           note_at=(800, 40))
+path("DRB", mrcb["S"], mrb["D"])
+path("DRA", mrca["S"], mra["D"])
+path("VCM", mrb["G"], (490, 0))
+label(490, 0, "VCM", left=True)
+body_label(mrb, "VSS")
+body_label(mra, "VSS", right=False)
+path("IGYR", mra["G"], (830, 0))
+label(830, 0, "IGYR")
+mrt = nmos("MRT", 680, 150, 4, 0.5, 2, "replica tail, master of every tail", flip=True,
+           note_at=(720, 190))
+path("RTAIL", mrb["S"], (560, 80), (660, 80), (760, 80), mra["S"])
+path("RTAIL", (660, 80), mrt["D"])
+body_to_source(mrt, right=False)
+to_rail(mrt, "S")
+path("VTAIL", pm["D"], (760, -230), mrca["D"])
+ctail = cmim("CTAIL", 960, -200, 20, 20, "0.6 pF dominant pole of the replica loop",
+             note_at=(920, -290))
+path("VTAIL", (760, -230), (900, -230), ctail["P"])
+path("VTAIL", mrt["G"], (900, 150), (900, -230))
+path("VTAIL", (1000, -230), (1000, -270))
+label(1000, -270, "VTAIL")
+to_rail(ctail, "M")
+
+# cascode bias: MGT copies the tail, PG1-PG2 turn it around into RCS, MGC and MG (gm1's density)
+mgt = nmos("MGT", 1080, -100, 2, 0.5, 1, "half a replica tail", note_at=(1110, -40))
+path("VTAIL", ctail["P"], (1000, -230), (1000, -100), mgt["G"])
+pg1 = pmos("PG1", 1120, -300, 4, 0.5, 2, "turns the tail copy around", flip=True, note_at=(1010, -370))
+pg2 = pmos("PG2", 1260, -300, 4, 0.5, 2, "feeds the gm1 reference", note_at=(1320, -350))
+to_rail(pg1, "S", "VDD")
+to_rail(pg2, "S", "VDD")
+body_to_source(pg1, right=False)
+body_to_source(pg2)
+path("PGB", pg1["G"], pg2["G"])
+path("PGB", pg1["G"], (1140, -250), (1100, -250))
+path("PGB", pg1["D"], (1100, -250), mgt["D"])
+body_to_source(mgt)
+to_rail(mgt, "S")
+rcs = rppd("RCS", 1280, -180, 1, 40, "10 kohm, cascode gate above G1REF", note_at=(1300, -200))
+ccas = cmim("CCAS", 1460, -210, 20, 20, "0.6 pF cascode gate decoupling", note_at=(1480, -290))
+path("CASG", pg2["D"], (1280, -240), rcs["P"])
+path("CASG", (1280, -240), (1460, -240), (1500, -240))
+label(1500, -240, "CASG")
+to_rail(ccas, "M")
+mgc = nmos("MGC", 1260, -80, 2, 0.13, 2, "holds MG at gm1's drain voltage", note_at=(1080, 120))
+path("CASG", mgc["G"], (1200, -80), (1200, -240), (1280, -240))
+body_label(mgc, "VSS")
+mg = nmos("MG", 1300, 30, 2, 0.13, 2, "gm1 unit at the replica density", flip=True, note_at=(1300, 90))
+path("G1REF", rcs["M"], (1280, -130), mgc["D"])
+path("G1REF", (1280, -130), (1380, -130), (1380, 30), mg["G"])
+path("G1REF", (1380, 30), (1420, 30))
+label(1420, 30, "G1REF")
+path("DG", mgc["S"], mg["D"])
+body_to_source(mg, right=False)
+to_rail(mg, "S")
+
+# gm1: TANK through CC1 to the gates, M1 always on, bits switched by MS1x, cascode MCAS, load MPX
+port("iopin", 1700, -140, "TANK", 0, flip=True)
+cc1 = cmim("CC1", 1800, -110, 18, 18, "0.5 pF from the tank to gm1", note_at=(1690, -210))
+path("TANK", (1700, -140), cc1["P"])
+rg1 = rppd("RG1", 1800, 120, 0.5, 20, "10 kohm gm1 gate bias", note_at=(1690, 200))
+path("G1", cc1["M"], (1800, 60), rg1["P"])
+path("G1REF", rg1["M"], (1800, 180))
+label(1800, 180, "G1REF", left=True)
+
+rsx = rppd("RSX", 2020, -340, 4, 3, "degenerates MPX, which quiets X", note_at=(1830, -380))
+mpx = pmos("MPX", 2040, -260, 48, 0.3, 12, "X load, a current source at RF", flip=True,
+           note_at=(1830, -300))
+mcas = nmos("MCAS", 2000, -150, 20, 0.13, 10, "keeps gm1's output conductance off X",
+            note_at=(1830, -100))
+path("VDD", (2020, TOP), rsx["P"])
+path("SX", rsx["M"], mpx["S"])
+path("VDD", mpx["B"], (1990, -260), (1990, TOP))
+path("X", mpx["D"], (2020, -200), mcas["D"])
+path("CASG", mcas["G"], (1950, -150))
+label(1950, -150, "CASG", left=True)
+body_label(mcas, "VSS")
+cpx = cmim("CPX", 2140, -340, 20, 20, "0.6 pF, holds the load gate at RF", note_at=(2170, -380))
+rpx = rppd("RPX", 2140, -230, 0.5, 80, "40 kohm, MPX a diode at DC only", note_at=(2170, -220))
+rpb = rppd("RPB", 2280, -230, 0.5, 320, "160 kohm, with RPX holds X 1.25 x the load gate, 60 mV more for MCAS",
+           note_at=(2310, -300))
+path("VDD", (2140, TOP), cpx["P"])
+path("PX", cpx["M"], rpx["P"])
+path("PX", mpx["G"], rpx["P"])
+path("PX", rpx["P"], rpb["P"])
+path("VSS", rpb["M"], (2310, -200))
+label(2310, -200, "VSS")
+path("X", (2020, -200), rpx["M"])
+path("X", rpx["M"], (2140, -140), (2760, -140), (2880, -140))
+
+m1 = nmos("M1", 2000, 0, 24, 0.13, 12, "gm1, always-on part, large so X noise is small on the tank",
+          note_at=(1830, 250))
+path("D1", mcas["S"], (2020, -80), m1["D"])
+body_to_source(m1)
+to_rail(m1, "S")
+path("G1", (1800, 60), (1980, 60), m1["G"])
+bits = [("M1B0", "MS10", 2, 2, 4, 2, "gm1 bit 0, small: X has no headroom for more"),
+        ("M1B1", "MS11", 4, 4, 8, 4, "gm1 bit 1"),
+        ("M1B2", "MS12", 6, 6, 16, 8, "gm1 bit 2")]
+last_d, last_g = (2020, -80), (1980, 60)
+for i, (mn, sn, w, ng, sw, sng, note) in enumerate(bits):
+    x = 2200 + 200 * i
+    m = nmos(mn, x, 0, w, 0.13, ng, note, note_at=(x + 50, -60 if i else 350))
+    s = nmos(sn, x, 120, sw, 0.13, sng, f"bit {i} switch", note_at=(x + 60, 190))
+    path("D1", last_d, (x + 20, -80), m["D"])
+    path("G1", last_g, (x - 20, 60), m["G"])
+    last_d, last_g = (x + 20, -80), (x - 20, 60)
+    body_label(m, "VSS")
+    path(f"S1{i}", m["S"], s["D"])
+    path(f"TUNE{i}", s["G"], (x - 50, 120))
+    label(x - 50, 120, f"TUNE{i}", left=True)
+    body_to_source(s)
+    to_rail(s, "S")
+
+cx = cmim("CX", 2760, -110, 3, 3, "adds to C2, centres the codes in the chain", note_at=(2700, -40))
+to_rail(cx, "M")
+ccx = cmim("CCX", 2880, -110, 15, 15, "0.34 pF, X to the pair", note_at=(2820, -200))
+
+# gm2 pair: MA takes X through CCX, MB returns the current to TANK; tail MT plus bits MTBx
+rga = rppd("RGA", 2880, 30, 0.5, 80, "40 kohm pair gate bias", note_at=(2900, 60))
+path("GA", ccx["M"], (2880, -40), rga["P"])
+path("VCM", rga["M"], (2880, 90))
+label(2880, 90, "VCM", left=True)
+ma = nmos("MA", 3000, -40, 30, 0.13, 15, "gm2 pair, wide so TS keeps the tails saturated at code 7",
+          note_at=(3040, -200))
+mb = nmos("MB", 3240, -40, 30, 0.13, 15, "gm2 pair, returns current to the tank", flip=True,
+          note_at=(3300, -100))
+path("GA", (2880, -40), ma["G"])
+path("VDD", ma["D"], (3020, TOP))
+body_label(ma, "VSS")
+body_label(mb, "VSS", right=False)
+path("VCM", mb["G"], (3290, -40))
+label(3290, -40, "VCM")
+path("TANK", mb["D"], (3220, -140))
+label(3220, -140, "TANK")
+mt = nmos("MT", 3100, 100, 6, 0.5, 3, "tail, always-on part, sets code 0", note_at=(3000, 330))
+path("TS", ma["S"], (3020, 30), (3120, 30), (3220, 30), mb["S"])
+path("TS", (3120, 30), mt["D"])
+body_to_source(mt)
+to_rail(mt, "S")
+path("VTAIL", mt["G"], (3080, 160), (3040, 160))
+label(3040, 160, "VTAIL", left=True)
+tbits = [("MTB0", "MST0", 6, 3, 6, 3, "tail bit 0"),
+         ("MTB1", "MST1", 10, 5, 10, 5, "tail bit 1"),
+         ("MTB2", "MST2", 48, 24, 48, 24, "tail bit 2, large so code 7 passes 2.5 GHz at ss_hot")]
+last_d, last_g = (3220, 30), (3080, 160)
+for i, (mn, sn, w, ng, sw, sng, note) in enumerate(tbits):
+    x = 3300 + 200 * i
+    m = nmos(mn, x, 100, w, 0.5, ng, note, note_at=(x + 50, 40 if i < 2 else -60))
+    s = nmos(sn, x, 220, sw, 0.13, sng, f"tail bit {i} switch", note_at=(x + 60, 290))
+    path("TS", last_d, (x + 20, 30), m["D"])
+    path("VTAIL", last_g, (x - 20, 160), m["G"])
+    last_d, last_g = (x + 20, 30), (x - 20, 160)
+    body_label(m, "VSS")
+    path(f"ST{i}", m["S"], s["D"])
+    path(f"TUNE{i}", s["G"], (x - 50, 220))
+    label(x - 50, 220, f"TUNE{i}", left=True)
+    body_to_source(s)
+    to_rail(s, "S")
+
+
+def on_inside(px, py, w):
+    x1, y1, x2, y2, _ = w
+    if x1 == x2 == px:
+        return min(y1, y2) < py < max(y1, y2)
+    if y1 == y2 == py:
+        return min(x1, x2) < px < max(x1, x2)
+    return False
+
+
+def split(wires):
+    ends = {(w[0], w[1]) for w in wires} | {(w[2], w[3]) for w in wires}
+    out = []
+    for w in wires:
+        cuts = sorted({p for p in ends if on_inside(*p, w)} | {(w[0], w[1]), (w[2], w[3])})
+        out.extend((a[0], a[1], b[0], b[1], w[4]) for a, b in zip(cuts, cuts[1:]))
+    return out
+
+
+wires = split(wires)
+ends = {(w[0], w[1]) for w in wires} | {(w[2], w[3]) for w in wires}
+bad = [(p, w) for p in pins for w in wires if on_inside(*p, w)]
+assert not bad, f"pin on the middle of a wire: {bad}"
+
+lines = ["v {xschem version=3.4.8RC file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+lines += texts + parts
+lines += [f"N {x1} {y1} {x2} {y2} {{lab={net}}}" for x1, y1, x2, y2, net in wires]
+Path("xschem/gyrator.sch").write_text("\n".join(lines) + "\n")
