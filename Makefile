@@ -18,7 +18,7 @@ TYPICAL := rx_ac rx_noise rx_tran loopback power
 
 # corners at the crossings of the specified ranges, and the shortest bench of each block
 CROSSINGS := ss_cold_hv,ff_hot_wcs,ss_cold_bcs,ss_hot_bcs,tt_lv,tt_hv
-CROSSING_BENCHES := sw_sp rx_ac rx_noise tank_kick startup bias_kick loopback
+CROSSING_BENCHES := sw_sp rx_ac rx_noise tank_kick startup bias_kick det_law rx_tran
 
 .PHONY: all build netlists ctrl typical crossings test check detector-scale clean
 

@@ -65,7 +65,7 @@ alter @vsearch[dc] = 0
 tran 10p 1000n 0 1n
 meas tran rx_gate_v find v(xdut.grx) at=160n
 meas tran lb_gate_off_v find v(xdut.glb) at=740n
-meas tran lb_gate_on_v find v(xdut.glb) at=1000n
+meas tran lb_gate_on_v find v(xdut.glb) at=990n
 meas tran det_en_v find v(xdut.det_en) at=740n
 * the logic's reset and test-state sequences as the switch sees them
 meas tran det_en_reset_v find v(xdut.det_en) at=30n

@@ -102,9 +102,13 @@ sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signe
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
-make          # netlists, the logic's SPICE, and the whole chain at tt with its main figures
-make check    # the Python tests, then signoff run on each configuration in signoff/
+make            # netlists, the logic's SPICE, and the whole chain at tt with its main figures
+make check      # the Python tests, then signoff run on each configuration in signoff/
+make crossings  # each block's shortest bench at the crossings of the ranges (outside CI)
 ```
+
+`make` prints every typical bench's figures even where a row misses, and stops only when a
+simulation gives no value.
 
 `.ci/run` installs what the build uses, runs `make check` and prints `signoff/pending`.
 `make detector-scale` renews the detector's scale constant in `meas/detector_scale.txt`.
@@ -120,12 +124,13 @@ make check    # the Python tests, then signoff run on each configuration in sign
 | `benches/` | One ngspice deck a bench |
 | `meas/` | Measurements on what the benches write, with tests in `tests/` |
 | `signoff/` | The sign-off configuration, its locked limits and the open items |
-| `doc/` | Design review, design failures |
+| `crossings/` | Extra corners at the crossings of the ranges, for `make crossings` |
+| `doc/` | Design review, design failures, crossing runs |
 
 ## Benches
 
-Each bench is one ngspice deck in `benches/`, run by `signoff` at tt, ss_hot, ss_cold and
-ff_cold, and at 16 fixed mismatch seeds at tt for the rows that ask for them. The whole-chain
+Each bench is one ngspice deck in `benches/`, run by `signoff` at tt, ss_hot, ss_cold, ff_hot
+and ff_cold, and at 16 fixed mismatch seeds at tt for the rows that ask for them. The whole-chain
 benches load RX with 150 fF and a noiseless 2 kohm, DET with 1 pF and 1 Mohm, and ANT with
 0.2 pF for the pad and its ESD, and drive every logic input through a kit buffer. The benches
 that work in RX mode alone hold the switch gates through kit buffers at the levels that the
@@ -143,10 +148,13 @@ largest gain at 2.45 GHz. The times are for one corner on one core of this machi
 | tank_kick | Whole chain, every code, 10 fC into the tank: decay of the ringing from the first 4 ns to 20 to 30 ns | 20 s |
 | rx_tran | Whole chain with the logic, TX to RX, then a -50 dBm tone at ANT: gain | 75 to 140 s |
 | startup | Two whole chains with the logic, one ramped from 0 V in 10 ns, 10 us and 10 ms, one forced: bias error | 90 s |
-| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 6.4 to 8.7 min |
+| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 9 to 13 min |
 | det_law | Detector and bias cell alone, tone at RX off, then two levels 3 dB apart: DET change, square law, settling, supply current | 30 s |
 | power | Whole chain with the logic in test mode with the loopback on: supply power | 20 s |
 | lna_p1db | LNA core with the bias cell from 50 ohm at RXS: input P1dB | 25 s |
+| bias_kick | LNA core, bias cell and detector, a 1 uA kick into each bias loop (the beta multiplier, the ICG amplifier, the VGCG replica follower, the gyrator's replica loop): decay over ten time constants | 70 s |
+| lna_input_block | Input stage with the real gyrator, follower and bias from 50 ohm at RXS: Zin as R in parallel with C, the CG drain's pole, each device's share of the noise factor, operating points | 7 s |
+| gyrator_block | Gyrator with a stand-in for the rest of the tank: f0 of every code, C1, tank impedance, noise share, supply current | 20 s |
 
 The kit's MOS models compute junction areas from w and ng, and the junction capacitance was
 checked to be non-zero once: 22 fF at the drain of a 100 um switch device on the switch's
