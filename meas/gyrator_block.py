@@ -1,11 +1,12 @@
 """Tank frequency, capacitance, impedance, code cover and noise share of the gyrator block bench."""
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
 
-import re
+from meas import noise
 from meas.wrdata import BenchDataError, read, show
 
 CODES = range(8)
@@ -52,27 +53,8 @@ def nearest_code(f0_by_code, target=TARGET_HZ):
 
 
 def read_spectra(path):
-    """Output noise densities in V/sqrt(Hz) by name, from ngspice's 'print all' of a one-point noise run."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path}: no such file")
-    spectra = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\S.*?)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise BenchDataError(f"{path}: cannot read '{line[:60]}'")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise BenchDataError(f"{path}: '{match[2]}' is not a number") from None
-        if not np.isfinite(value) or value < 0:
-            raise BenchDataError(f"{path}: {match[1]} is {value}")
-        spectra[match[1].lower()] = value
-    if "onoise_spectrum" not in spectra:
-        raise BenchDataError(f"{path}: no onoise_spectrum")
-    return spectra
+    """Output noise densities by name; the block bench has no source resistor's line."""
+    return noise.read_spectra(path, required=("onoise_spectrum",))
 
 
 # a device's total, not one of its parts: a MOS, an r3_cmc resistor, or a plain resistor

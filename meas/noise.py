@@ -13,7 +13,7 @@ SOURCE = "onoise_rant"
 SHOWN = 8
 
 
-def read_spectra(path):
+def read_spectra(path, required=("onoise_spectrum", SOURCE)):
     """Output noise densities in V/sqrt(Hz) by name, from ngspice's 'print all' of a one-point noise run."""
     path = Path(path)
     if not path.is_file():
@@ -33,7 +33,7 @@ def read_spectra(path):
             raise BenchDataError(f"{path}: {match[1]} is {value}")
         # the PSP model lists its 1/f part twice; every value of a name is kept, the last wins
         spectra[match[1].lower()] = value
-    for name in ("onoise_spectrum", SOURCE):
+    for name in required:
         if name not in spectra:
             raise BenchDataError(f"{path}: no {name}")
     return spectra

@@ -9,6 +9,14 @@ no RF instruments, a loopback path feeds the PA's own -10 dBm tone through a 30 
 attenuator into the LNA, and a square-law detector turns the chain's gain into a DC change
 at the DET pad.
 
+The LNA's input is a common-gate device at L = 0.13 um on a current sink, with its own 225 ohm
+rppd drain load. Two cascoded transconductors drive the tank: gm_t senses the CG drain and
+gm_c the CG source. The CG's channel noise reaches its source and drain with opposite signs,
+so with gm_c = gm_t·R_D/Rs it cancels on the tank, while the signal adds. The tank's 200 ohm
+rppd feed carries their DC and sets most of the tank's loss. The gyrator's gm1 and gm2 are
+biased from a replica loop that holds the replica's gm against an rppd step, and the code
+switches binary-weighted branches of both.
+
 ```
  TX ──┬── Mtx ──┬── ANT (pad)
       Mtxsh     │
