@@ -313,3 +313,33 @@ which is already over its budget, so it was not kept. At ss_hot the gyrator's
 replica pair leaves saturation and the gyrator's line rises to 1.45. The input is 60 ohm in
 parallel with 1.09 pF at RXS at tt (70.5 ohm and 1.03 pF at ss_hot), and the CG drain's pole
 is 5.3 GHz at tt and 4.9 GHz at ss_hot, above 1.5·f0 at every corner.
+
+Findings on the plan from the second cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three places where the plan's numbers did not hold in the second cut's block and chain
+benches. They are open in the plan and in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Finding
+     - What the benches showed
+     - Where it stands
+   * - CG transconductance
+     - The plan takes about 27 mS from the CG at 2 mA and L = 0.13 um. On the
+       lna_input_block bench it gives about 23 mS with an output resistance of about
+       530 ohm, so the input's real part is 60 to 70 ohm where 44 ohm was planned.
+     - S11 is unmet (``signoff/pending``).
+   * - Detector temperature law
+     - The tracking budget's 0.3 dB temperature line cannot hold with a readout current
+       built from the constant-gm cell and weak-inversion PTAT currents, which rise only
+       about as T to T^1.2 where T² is needed. A readout current of I_PTAT²/I_flat needs a
+       flat reference.
+     - detector_tracking is unmet at ff_hot (``signoff/pending``).
+   * - Gyrator reference headroom
+     - The gyrator's replica loop holds its IGYR input at 0.83 to 0.91 V, so the bias
+       cell's pMOS output M5 has 0.17 to 0.25 V at 1.08 V and leaves saturation at ss_hot.
+       The loop uses current ratios only, so f0 moves little, but IGYR is not 20 uA there.
+     - Listed under headroom in ``signoff/pending``.

@@ -31,44 +31,57 @@ switches binary-weighted branches of both.
 ## Results
 
 These figures are the spec table that `signoff run signoff/huia_front.toml` wrote in the
-run of `.ci/run` on a clean clone of commit ac0fd97 on 2026-12-23. Every figure comes from
-the schematic netlists (no part is drawn yet), at tt, ss_hot, ss_cold and ff_cold, and the
-mismatch rows from 16 fixed seeds at tt. The verdict was SIGNOFF OPEN: the rows that miss
-are listed, with their reasons, in `signoff/pending`.
+run of `.ci/run` on a clean clone of commit 62a90ca on 2026-12-23, with an empty HOME. Every
+figure comes from the schematic netlists (no part is drawn yet), at tt, ss_hot, ss_cold,
+ff_hot and ff_cold, and the mismatch rows from 16 fixed seeds at tt. The verdict was
+SIGNOFF OPEN: the rows that miss are listed, with their reasons, in `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Gain from half the EMF at ANT to RX, 2.40 to 2.48 GHz (dB) | >= 10 | 12.65 | 12.09 | 11.66 | 10.21 | 12.21 | met |
+| Noise figure ANT to RX at 2.45 GHz (dB) | <= 8 | 7.44 | 9.31 | 7.39 | 8.47 | 6.54 | missed at ss_hot and ff_hot |
+| S11 at ANT, RX mode, band (dB) | <= -9 | -8.04 | -7.46 | -8.21 | -7.77 | -8.38 | missed |
+| Margin by which codes 0 and 7 bracket 2.45 GHz (MHz) | >= 0 | 598 | 418 | 139 | 811 | 196 | met |
+| Transient gain after the logic switches TX to RX (dB) | >= 10 | 12.62 | 12.14 | 11.59 | 10.16 | 12.18 | met |
+| Detector-reported gain against the bench's gain (dB) | <= 2 | 0.00 | 1.96 | 1.21 | 2.26 | 1.77 | missed at ff_hot |
+| DET change, loopback off to on (mV, project row) | >= 3 | 10.27 | 5.88 | 10.81 | 3.50 | 13.92 | met |
+| Bias loops, worst decay after a kick (dB) | >= 20 | 20.48 | 21.66 | 21.17 | 21.11 | 23.10 | met |
+| LNA input P1dB (dBm, stretch) | >= -30 | -25.41 | -23.89 | -25.69 | -22.02 | -26.76 | met |
 
 | Row | Limit | Worst | Where | Range over the run | Status |
 |---|---|---|---|---|---|
-| Gain from half the EMF at ANT to RX, 2.40 to 2.48 GHz | >= 10 dB | 10.65 dB | ss_hot | 10.65 to 13.24 | met |
-| Gain, mismatch | >= 10 dB | 12.29 dB | tt sample 14 | 12.29 to 13.14 | met |
-| Noise figure ANT to RX at 2.45 GHz | <= 8 dB | 10.64 dB | ss_hot | 7.38 to 10.64 | missed (8.81 at tt) |
-| S11 at ANT, RX mode, band | <= -9 dB | -8.01 dB | ss_hot | -9.77 to -8.01 | missed at ss_hot and ss_cold |
-| Margin by which codes 0 and 7 bracket 2.45 GHz | >= 0 MHz | -287.8 MHz | ss_cold | -287.8 to 360.2 | missed at ss_hot and ss_cold |
-| Rollett K, 0.1 to 10 GHz, every code | > 1 | 18.01 | ff_cold | 18.01 to 29.38 | met |
+| Gain, mismatch | >= 10 dB | 11.69 dB | tt sample 4 | 11.69 to 13.29 | met |
+| Rollett K, 0.1 to 10 GHz, every code | > 1 | 201.8 | ff_hot | 201.8 to 826.8 | met |
 | Switch loss TX to ANT | <= 1.5 dB | 0.86 dB | ss_hot | 0.64 to 0.86 | met |
-| Switch isolation TX to RX, TX mode | >= 25 dB | 48.07 dB | ss_hot | 48.07 to 50.65 | met |
-| Transient gain after the logic switches TX to RX, tt | >= 10 dB | 12.66 dB | tt | | met |
-| Transient gain after the logic switches TX to RX | >= 10 dB | 10.48 dB | ss_hot | 10.48 to 13.18 | met |
-| Tank ringing decay after a kick, every code | >= 20 dB | 47.95 dB | ss_hot | 47.95 to 54.81 | met |
-| Tank ringing decay, mismatch | >= 20 dB | 47.85 dB | tt sample 13 | 47.85 to 53.42 | met |
-| Bias current after 10 ns to 10 ms ramps against a forced start | <= 5 % | 1.6e-6 % | ss_hot | | met |
-| Detector-reported gain against the bench's gain | <= 2 dB | 1.80 dB | ff_cold | 0.00 to 1.80 | met |
-| Detector tracking, mismatch | <= 2 dB | 0.91 dB | tt sample 4 | 0.00 to 0.91 | met |
-| Supply power in test mode, loopback on, tt | <= 12 mW | 6.17 mW | tt | | met |
-| LNA input P1dB (stretch) | >= -30 dBm | -34.81 dBm | ss_cold | -34.81 to -29.1 | missed, gates nothing |
-| Switch P1dB on TX (stretch) | >= 0 dBm | 10.67 dBm | ss_hot | 10.67 to 12.43 | met |
-| DET change, loopback off to on (project row) | >= 3 mV | 4.12 mV | ss_hot | 4.12 to 17.15 | met |
-| Detector enable during reset (project row) | within 0.1 V of 0 | 0.9 uV | ss_hot | | met |
-| Mtxsh gate between the test states (project row) | within 0.1 V of 0 | 9.6 mV | ss_hot | | met |
+| Switch isolation TX to RX, TX mode | >= 25 dB | 47.99 dB | ff_hot | 47.99 to 50.65 | met |
+| Transient gain after the logic switches TX to RX, tt | >= 10 dB | 12.62 dB | tt | | met |
+| Tank ringing decay after a kick, every code | >= 20 dB | 45.32 dB | tt | 45.32 to 53.48 | met |
+| Tank ringing decay, mismatch | >= 20 dB | 44.39 dB | tt sample 2 | 44.39 to 48.30 | met |
+| Bias current after 10 ns to 10 ms ramps against a forced start | <= 5 % | 1.8e-8 % | ff_cold | | met |
+| Detector tracking, mismatch | <= 2 dB | 0.87 dB | tt sample 4 | 0.03 to 0.87 | met |
+| Supply power in test mode, loopback on, tt | <= 12 mW | 10.13 mW | tt | | met |
+| Switch P1dB on TX (stretch) | >= 0 dBm | 10.39 dBm | ff_hot | 10.39 to 12.43 | met |
+| Detector enable during reset (project row) | within 0.1 V of 0 | 10 uV | ff_hot | | met |
+| Mtxsh gate between the test states (project row) | within 0.1 V of 0 | 11.9 mV | ff_hot | | met |
 | Model peak gain against transistors | <= 1 dB | | | | not built |
 | Logic bench failures, reset unknowns, slack, routing | | | | | not built |
 
-The same run took 29 minutes on 8 cores, of which the spec check took 26 minutes and the
-planted start-up fault 2 minutes; the fault was caught. The operating points at the picked
-code put the CG's drain feed at 0.58 V at tt and 0.50 to 0.62 V over the corners.
+The same run took about 29 minutes on 8 cores, of which the spec check took 1600 s and the
+planted start-up fault 138 s; the fault was caught. The Python tests passed (83).
+
+The picked codes at tt are 1 in rx_ac, rx_noise, rx_tran and loopback. Over the 16 mismatch
+samples rx_ac picked 1, 3, 1, 0, 2, 1, 1, 1, 1, 1, 1, 2, 1, 1, 1, 1 (samples 1 to 16). The
+loopback bench picked 1, 0, 1, 1, 1, 2, 2, 0, 1, 1, 3, 1, 1, 1, 1, 1, because its search runs
+on a logic-free copy of the chain that draws its own mismatch.
+
+The crossings of the ranges are in `doc/crossings.md`, and the second cut's review with its
+line-by-line noise on the input stage's block bench is in `doc/design_review.rst`.
 
 ![Gain at every code at tt](doc/rx_gain_tt.png)
 
-The plot is made by `scripts/plot_rx.py` from the rx_ac run at tt of the same CI run.
+The plot is made by `scripts/plot_rx.py` from the rx_ac run at tt of the same CI run. The
+tank's Q is below 1, so the band is broad, and codes 0 to 3 give within 0.5 dB of one another
+at 2.45 GHz at tt.
 
 ## Ports and modes
 
