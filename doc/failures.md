@@ -108,11 +108,22 @@ own well on its source (MF, 8 uA) drives the pad. On the det_law bench DET settl
 where the slowest node is inside the readout. The follower costs about 5 % of the swing,
 and the output mirrors went from ×4 to ×3 to pay for its current.
 
-**DET change below 3 mV at ff_hot (open).** With the output mirrors at ×3 and 100 kohm on
+**DET read before it had powered up at ss_cold.** With the faster DET the loopback bench's
+timeline was cut to read DET 180 ns after TEST_OFF's enable, which passed at the corners
+where it was run. At ss_cold DET's power-up from the disabled state is slew limited: it
+took about 380 ns to come within 2 mV of its level, so the loopback-off read came 290 mV low
+and the bench reported a DET change of 292.8 mV and a tracking error of 15.3 dB
+(`signoff sim signoff/huia_front.toml loopback --corner ss_cold --samples 0`). The bench now
+reads DET off from 720 to 740 ns and on from 980 to 1000 ns, 410 ns after the enable and
+180 ns after TEST_ON, which gave 0.99 dB at ss_cold with the earlier scale constant, and
+the scale constant was renewed with `make detector-scale` on the new timeline.
+
+**DET change below 3 mV at ff_hot (mended by the second-cut chain).** With the output mirrors at ×3 and 100 kohm on
 DO the change at ff_hot was 2.73 mV in the loopback bench, and with 115 kohm it is 2.92 mV
 against the 3 mV row (the first cut gave 2.99 mV). The same temperature law that costs the
-tracking costs the swing here. About 125 kohm on DO would clear the row at the present
-gain, at the price of a slower DO.
+tracking costs the swing here. About 125 kohm on DO would clear the row at the first
+cut's gain, at the price of a slower DO. With the second cut's LNA the chain's gain at ff_hot
+is 10.2 dB, and the change is 3.50 mV there in the CI run of commit 62a90ca.
 
 ## Whole chain
 
