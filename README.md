@@ -69,8 +69,8 @@ SIGNOFF OPEN: the rows that miss are listed, with their reasons, in `signoff/pen
 The same run took about 29 minutes on 8 cores, of which the spec check took 1600 s and the
 planted start-up fault 138 s; the fault was caught. The Python tests passed (83). A second
 run of `.ci/run` on a clean clone of commit f42e81b (the same design, with documents and the
-gyrator bench's noise reader changed) gave the same figures for every row shown here, in
-about 32 minutes (spec 1845 s, fault 174 s), again SIGNOFF OPEN.
+gyrator bench's noise reader changed) gave the same worst, least and greatest figure for every row of the spec
+table, in about 32 minutes (spec 1845 s, fault 174 s), again SIGNOFF OPEN.
 
 The picked codes at tt are 1 in rx_ac, rx_noise, rx_tran and loopback. Over the 16 mismatch
 samples rx_ac picked 1, 3, 1, 0, 2, 1, 1, 1, 1, 1, 1, 2, 1, 1, 1, 1 (samples 1 to 16). The
