@@ -100,6 +100,37 @@ somewhere: I_PTAT²/I_flat with I_flat from a weak-inversion reference (VGS plus
 within 3 mV of 476 mV from -40 to 105 C at tt). That is a reference of its own, with start-up
 and its own process spread, and it is not built yet.
 
+**Temperature law, three attempts on SPICE prototypes (open).** Each attempt was a copy of
+the detector and bias_cgm netlists with the change, run on the det_law bench's circuit with a
+fixed 13.5 mV tone at RX at the five corners (plain ngspice on the decks that `signoff sim
+signoff/huia_front.toml det_law --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0` writes,
+with the cell netlists edited; the prototypes are not in the project). The committed
+detector gives a DET change of 8.04 mV at tt, and against it -1.48 dB at ss_hot, +1.52 dB at
+ss_cold, -2.55 dB at ff_hot and +1.30 dB at ff_cold. Of that, the pair's source shift
+(0.359, 0.297, 0.556, 0.238 and 0.423 mV) follows a²/(8·n²·UT), and the readout tail falls to
+8 uA at ss_cold, where IDET is 12 uA and MTO has 0.22 V across it.
+1. A weak-inversion PTAT core (8:1, rppd, its own start-up) and a stacked nMOS translinear loop
+   with each body on its source, so that the readout tail is I_PTAT²/I_flat, with I_flat a
+   new copy of ICG (0.19·VDD/RV) from bias_cgm: -0.58, +0.24, -1.56 and +0.62 dB (ss_hot,
+   ss_cold, ff_hot, ff_cold). The loop's nMOS at L = 2 um have a VGS of only 56 mV at ff_hot,
+   so the diodes' VDS falls under 4·UT, and the loop's VDS range from 0.06 to 0.6 V; the
+   tail came out 6.9 to 14.6 times I_PTAT²/I_flat over the corners instead of a constant.
+2. The same with a pMOS loop (VSG of 0.3 to 0.45 V keeps the diodes' VDS up) and the PTAT core's
+   diode cascoded to the other device's VDS: -0.95, +0.59, -1.45 and +1.11 dB. The tail moved
+   1.26, 0.39, 2.38 and 0.89 times tt's against about 1.58, 0.62, 1.93 and 0.61 wanted: the
+   PTAT current is still skewed by process (+9 % at ff_hot and -6 % at ss_cold against T/R),
+   the error is squared, and the loop's pMOS are in moderate inversion at 1 uA and W/L = 20.
+3. The readout itself, driven by an ideal tail current and a 0.5 mV offset on one gate: its DC
+   gain grows only about as I^0.5 to I^0.66 (at tt 7.5 V/V at 2 uA, 16.3 at 8 uA, 26.6 at
+   30 uA). The nMOS output mirror MNO has an Early voltage of about 1.6 V even at L = 2 um
+   (4.9 uS at 8 uA against the load's 2.9 uS), so the load falls as the current rises. A
+   wider pair (W/L = 80), ratio-1 mirrors at L = 2 um and a 345 kohm load on DO still gave
+   about I^0.6. No tail-current law can flatten the DET change while the output stage is this
+   nonlinear in its current.
+What is left to build: a readout that is linear in its tail current (cascoded output mirrors,
+or a resistive differential load), a PTAT core that follows T/R within about 2 %, and a flat
+I_flat (the ICG path carries VDD, which alone costs ±0.4 dB over the supply range).
+
 **DET too slow for a short loopback bench.** The rppd divider on the pad gave a time
 constant of 33 to 47 ns with the 1 pF pad, so the bench waited 250 ns with the TX tone on.
 The divider now sits on an inner node (DO, about 60 fF) and a pMOS source follower with its
