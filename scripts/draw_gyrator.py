@@ -3,8 +3,8 @@
 coordinates: VDD rail on top, VSS rail below, common-mode reference, replica amplifier and cascode
 bias on the left, gm1 with its bits, then the gm2 pair with its tail bits, left to right.
 
-Wires are split wherever another wire ends on them, and the script stops if a device pin lies on a
-wire that does not end there (a pin on the middle of a wire is an open in xschem)."""
+Wires are split wherever another wire ends on them, so xschem draws a dot at every tee. The script
+stops if a pin lies on the middle of a wire: xschem joins it there, but without a dot."""
 
 from pathlib import Path
 
@@ -52,9 +52,9 @@ def cmim(name, x, y, w, l, note, note_at=None):
     return place(PR + "cap_cmim.sym", name, x, y, attrs, TWO, False, note, note_at or (x + 30, y - 10))
 
 
-def label(x, y, net, left=False):
+def label(x, y, net, text_right=False):
     count["l"] += 1
-    parts.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if left else 0} {{name=l{count['l']} lab={net}}}")
+    parts.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if text_right else 0} {{name=l{count['l']} lab={net}}}")
     pins.append((x, y))
 
 
@@ -83,7 +83,7 @@ def body_label(p, net, right=True):
     bx, by = p["B"]
     side = 30 if right else -30
     path(net, (bx, by), (bx + side, by))
-    label(bx + side, by, net, left=not right)
+    label(bx + side, by, net, text_right=right)
 
 
 def to_rail(p, pin, rail="VSS"):
@@ -118,9 +118,10 @@ path("VCM", rdv["M"], (100, -60), md["D"])
 path("VCM", md["G"], (60, -60), (100, -60))
 body_to_source(md)
 to_rail(md, "S")
-cvcm = cmim("CVCM", 200, -30, 20, 20, "0.6 pF, quiet pair gates", note_at=(160, 100))
-path("VCM", (100, -60), (200, -60), (260, -60))
-label(260, -60, "VCM")
+cvcm = cmim("CVCM", 200, -10, 20, 20, "0.6 pF, quiet pair gates", note_at=(160, 100))
+path("VCM", (200, -60), cvcm["P"])
+path("VCM", (100, -60), (200, -60), (320, -60))
+label(320, -60, "VCM", text_right=True)
 to_rail(cvcm, "M")
 
 # replica amplifier: PD-PM mirror, cascoded pair MRB (VCM) and MRA (IGYR), tail MRT driven by VTAIL
@@ -145,8 +146,7 @@ label(660, -110, "CASG")
 mis = nmos("MIS", 400, -80, 1, 7, 1, "half of IGYR, the current gm x 28 mV must match",
            note_at=(240, 130))
 path("RMIR", mis["D"], (420, -220), (560, -220))
-path("VCM", mis["G"], (350, -80))
-label(350, -80, "VCM", left=True)
+path("VCM", mis["G"], (320, -80), (320, -60))
 body_to_source(mis)
 to_rail(mis, "S")
 mrb = nmos("MRB", 540, 0, 2, 0.13, 2, "replica of one gm unit", note_at=(340, 40))
@@ -154,12 +154,11 @@ mra = nmos("MRA", 780, 0, 2, 0.13, 2, "replica unit, gate 28 mV above MRB", flip
            note_at=(800, 40))
 path("DRB", mrcb["S"], mrb["D"])
 path("DRA", mrca["S"], mra["D"])
-path("VCM", mrb["G"], (490, 0))
-label(490, 0, "VCM", left=True)
+path("VCM", mrb["G"], (490, 0), (490, 40), (320, 40), (320, -60))
 body_label(mrb, "VSS")
 body_label(mra, "VSS", right=False)
 path("IGYR", mra["G"], (830, 0))
-label(830, 0, "IGYR")
+label(830, 0, "IGYR", text_right=True)
 mrt = nmos("MRT", 680, 150, 4, 0.5, 2, "replica tail, master of every tail", flip=True,
            note_at=(720, 190))
 path("RTAIL", mrb["S"], (560, 80), (660, 80), (760, 80), mra["S"])
@@ -167,9 +166,9 @@ path("RTAIL", (660, 80), mrt["D"])
 body_to_source(mrt, right=False)
 to_rail(mrt, "S")
 path("VTAIL", pm["D"], (760, -230), mrca["D"])
-ctail = cmim("CTAIL", 960, -200, 20, 20, "0.6 pF dominant pole of the replica loop",
+ctail = cmim("CTAIL", 960, -180, 20, 20, "0.6 pF dominant pole of the replica loop",
              note_at=(920, -290))
-path("VTAIL", (760, -230), (900, -230), ctail["P"])
+path("VTAIL", (760, -230), (900, -230), (960, -230), ctail["P"])
 path("VTAIL", mrt["G"], (900, 150), (900, -230))
 path("VTAIL", (1000, -230), (1000, -270))
 label(1000, -270, "VTAIL")
@@ -177,7 +176,7 @@ to_rail(ctail, "M")
 
 # cascode bias: MGT copies the tail, PG1-PG2 turn it around into RCS, MGC and MG (gm1's density)
 mgt = nmos("MGT", 1080, -100, 2, 0.5, 1, "half a replica tail", note_at=(1110, -40))
-path("VTAIL", ctail["P"], (1000, -230), (1000, -100), mgt["G"])
+path("VTAIL", (960, -230), (1000, -230), (1000, -100), mgt["G"])
 pg1 = pmos("PG1", 1120, -300, 4, 0.5, 2, "turns the tail copy around", flip=True, note_at=(1010, -370))
 pg2 = pmos("PG2", 1260, -300, 4, 0.5, 2, "feeds the gm1 reference", note_at=(1320, -350))
 to_rail(pg1, "S", "VDD")
@@ -190,19 +189,20 @@ path("PGB", pg1["D"], (1100, -250), mgt["D"])
 body_to_source(mgt)
 to_rail(mgt, "S")
 rcs = rppd("RCS", 1280, -180, 1, 40, "10 kohm, cascode gate above G1REF", note_at=(1300, -200))
-ccas = cmim("CCAS", 1460, -210, 20, 20, "0.6 pF cascode gate decoupling", note_at=(1480, -290))
+ccas = cmim("CCAS", 1460, -190, 20, 20, "0.6 pF cascode gate decoupling", note_at=(1480, -290))
 path("CASG", pg2["D"], (1280, -240), rcs["P"])
-path("CASG", (1280, -240), (1460, -240), (1500, -240))
-label(1500, -240, "CASG")
+path("CASG", (1280, -240), (1460, -240), (1950, -240))
+path("CASG", (1460, -240), ccas["P"])
 to_rail(ccas, "M")
 mgc = nmos("MGC", 1260, -80, 2, 0.13, 2, "holds MG at gm1's drain voltage", note_at=(1080, 120))
 path("CASG", mgc["G"], (1200, -80), (1200, -240), (1280, -240))
+label(1200, -240, "CASG")
 body_label(mgc, "VSS")
 mg = nmos("MG", 1300, 30, 2, 0.13, 2, "gm1 unit at the replica density", flip=True, note_at=(1300, 90))
 path("G1REF", rcs["M"], (1280, -130), mgc["D"])
 path("G1REF", (1280, -130), (1380, -130), (1380, 30), mg["G"])
-path("G1REF", (1380, 30), (1420, 30))
-label(1420, 30, "G1REF")
+path("G1REF", (1380, 30), (1420, 30), (1420, 220), (1800, 220))
+label(1420, 30, "G1REF", text_right=True)
 path("DG", mgc["S"], mg["D"])
 body_to_source(mg, right=False)
 to_rail(mg, "S")
@@ -211,10 +211,9 @@ to_rail(mg, "S")
 port("iopin", 1700, -140, "TANK", 0, flip=True)
 cc1 = cmim("CC1", 1800, -110, 18, 18, "0.5 pF from the tank to gm1", note_at=(1690, -210))
 path("TANK", (1700, -140), cc1["P"])
-rg1 = rppd("RG1", 1800, 120, 0.5, 20, "10 kohm gm1 gate bias", note_at=(1690, 200))
+rg1 = rppd("RG1", 1800, 120, 0.5, 20, "10 kohm gm1 gate bias", note_at=(1630, 170))
 path("G1", cc1["M"], (1800, 60), rg1["P"])
-path("G1REF", rg1["M"], (1800, 180))
-label(1800, 180, "G1REF", left=True)
+path("G1REF", rg1["M"], (1800, 220))
 
 rsx = rppd("RSX", 2020, -340, 4, 3, "degenerates MPX, which quiets X", note_at=(1830, -380))
 mpx = pmos("MPX", 2040, -260, 48, 0.3, 12, "X load, a current source at RF", flip=True,
@@ -225,8 +224,7 @@ path("VDD", (2020, TOP), rsx["P"])
 path("SX", rsx["M"], mpx["S"])
 path("VDD", mpx["B"], (1990, -260), (1990, TOP))
 path("X", mpx["D"], (2020, -200), mcas["D"])
-path("CASG", mcas["G"], (1950, -150))
-label(1950, -150, "CASG", left=True)
+path("CASG", mcas["G"], (1950, -150), (1950, -240))
 body_label(mcas, "VSS")
 cpx = cmim("CPX", 2140, -340, 20, 20, "0.6 pF, holds the load gate at RF", note_at=(2170, -380))
 rpx = rppd("RPX", 2140, -230, 0.5, 80, "40 kohm, MPX a diode at DC only", note_at=(2170, -220))
@@ -237,7 +235,7 @@ path("PX", cpx["M"], rpx["P"])
 path("PX", mpx["G"], rpx["P"])
 path("PX", rpx["P"], rpb["P"])
 path("VSS", rpb["M"], (2310, -200))
-label(2310, -200, "VSS")
+label(2310, -200, "VSS", text_right=True)
 path("X", (2020, -200), rpx["M"])
 path("X", rpx["M"], (2140, -140), (2760, -140), (2880, -140))
 
@@ -261,11 +259,12 @@ for i, (mn, sn, w, ng, sw, sng, note) in enumerate(bits):
     body_label(m, "VSS")
     path(f"S1{i}", m["S"], s["D"])
     path(f"TUNE{i}", s["G"], (x - 50, 120))
-    label(x - 50, 120, f"TUNE{i}", left=True)
+    label(x - 50, 120, f"TUNE{i}")
     body_to_source(s)
     to_rail(s, "S")
 
-cx = cmim("CX", 2760, -110, 3, 3, "adds to C2, centres the codes in the chain", note_at=(2700, -40))
+cx = cmim("CX", 2760, -90, 3, 3, "adds to C2, centres the codes in the chain", note_at=(2700, -40))
+path("X", (2760, -140), cx["P"])
 to_rail(cx, "M")
 ccx = cmim("CCX", 2880, -110, 15, 15, "0.34 pF, X to the pair", note_at=(2820, -200))
 
@@ -273,7 +272,7 @@ ccx = cmim("CCX", 2880, -110, 15, 15, "0.34 pF, X to the pair", note_at=(2820, -
 rga = rppd("RGA", 2880, 30, 0.5, 80, "40 kohm pair gate bias", note_at=(2900, 60))
 path("GA", ccx["M"], (2880, -40), rga["P"])
 path("VCM", rga["M"], (2880, 90))
-label(2880, 90, "VCM", left=True)
+label(2880, 90, "VCM", text_right=True)
 ma = nmos("MA", 3000, -40, 30, 0.13, 15, "gm2 pair, wide so TS keeps the tails saturated at code 7",
           note_at=(3040, -200))
 mb = nmos("MB", 3240, -40, 30, 0.13, 15, "gm2 pair, returns current to the tank", flip=True,
@@ -283,7 +282,7 @@ path("VDD", ma["D"], (3020, TOP))
 body_label(ma, "VSS")
 body_label(mb, "VSS", right=False)
 path("VCM", mb["G"], (3290, -40))
-label(3290, -40, "VCM")
+label(3290, -40, "VCM", text_right=True)
 path("TANK", mb["D"], (3220, -140))
 label(3220, -140, "TANK")
 mt = nmos("MT", 3100, 100, 6, 0.5, 3, "tail, always-on part, sets code 0", note_at=(3000, 330))
@@ -292,7 +291,7 @@ path("TS", (3120, 30), mt["D"])
 body_to_source(mt)
 to_rail(mt, "S")
 path("VTAIL", mt["G"], (3080, 160), (3040, 160))
-label(3040, 160, "VTAIL", left=True)
+label(3040, 160, "VTAIL")
 tbits = [("MTB0", "MST0", 6, 3, 6, 3, "tail bit 0"),
          ("MTB1", "MST1", 10, 5, 10, 5, "tail bit 1"),
          ("MTB2", "MST2", 48, 24, 48, 24, "tail bit 2, large so code 7 passes 2.5 GHz at ss_hot")]
@@ -307,7 +306,7 @@ for i, (mn, sn, w, ng, sw, sng, note) in enumerate(tbits):
     body_label(m, "VSS")
     path(f"ST{i}", m["S"], s["D"])
     path(f"TUNE{i}", s["G"], (x - 50, 220))
-    label(x - 50, 220, f"TUNE{i}", left=True)
+    label(x - 50, 220, f"TUNE{i}")
     body_to_source(s)
     to_rail(s, "S")
 

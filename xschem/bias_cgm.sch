@@ -5,266 +5,321 @@ V {}
 S {}
 E {}
 T {bias_cgm: constant-gm core with start-up, ICG set by VDD over RV through an opamp loop, CG gate from a replica finger on its sink} 0 -620 0 0 0.25 0.25 {}
-N 0 -500 3200 -500 {lab=VDD}
-N 0 500 3200 500 {lab=VSS}
+T {constant-gm core} 40 -470 0 0 0.2 0.2 {}
+T {M3: pMOS diode of the loop} -20 -370 0 0 0.15 0.15 {}
+T {M4: mirrors M3 into M1} 340 -370 0 0 0.15 0.15 {}
+T {M2: four units, K = 4} -20 -150 0 0 0.15 0.15 {}
+T {M1: unit nMOS, long for matching} 340 -150 0 0 0.15 0.15 {}
+T {RB: 5.8 kohm, 20 uA at tt} 140 -40 0 0 0.15 0.15 {}
+T {bias outputs, 20 uA each} 480 -470 0 0 0.2 0.2 {}
+T {M5: IGYR, 20 uA} 480 -240 0 0 0.15 0.15 {}
+T {M6: IBUF, 20 uA} 660 -240 0 0 0.15 0.15 {}
+T {M7: IDET, 20 uA} 840 -240 0 0 0.15 0.15 {}
+T {M8: IGM, 20 uA for
+gm_t and gm_c} 1020 -240 0 0 0.15 0.15 {}
+T {start-up} 1160 -470 0 0 0.2 0.2 {}
+T {MS1: injects PB to NB while S is high} 1150 -50 0 0 0.15 0.15 {}
+T {CS: 0.1 pF, lifts S with a fast supply ramp} 1300 -130 0 0 0.15 0.15 {}
+T {MSP: weak pull-up of S, loses to MSN} 1580 -290 0 0 0.15 0.15 {}
+T {MSN: clears S once NB
+carries the loop current} 1420 170 0 0 0.15 0.15 {}
+T {MQ: raises Q once the loop conducts} 1800 -370 0 0 0.15 0.15 {}
+T {MQN: holds Q low while S is high} 1600 170 0 0 0.15 0.15 {}
+T {CQ: 0.1 pF, holds Q low
+with a fast supply ramp} 1600 210 0 0 0.15 0.15 {}
+T {ICG loop: VS = VR, ICG = 0.19 VDD / RV} 1960 -470 0 0 0.2 0.2 {}
+T {RD1: 85 kohm, VR = 0.19 VDD} 2020 -420 0 0 0.15 0.15 {}
+T {RD2: 20 kohm} 1900 390 0 0 0.15 0.15 {}
+T {MT: 10 uA tail} 2260 -470 0 0 0.15 0.15 {}
+T {MA: input pair, pMOS for
+a common mode near 0.23 V} 2150 -90 0 0 0.15 0.15 {}
+T {MB: senses VS} 2400 -130 0 0 0.15 0.15 {}
+T {MLA: mirror load, long
+for gain and low offset} 2010 170 0 0 0.15 0.15 {}
+T {MLB: mirror load output} 2200 170 0 0 0.15 0.15 {}
+T {CC: 0.5 pF dominant pole,
+holds the loop off at power-up} 2180 240 0 0 0.15 0.15 {}
+T {MN2: second stage} 2600 40 0 0 0.15 0.15 {}
+T {MPD: diode of the ICG mirrors} 2420 -370 0 0 0.15 0.15 {}
+T {MP: loop copy into RV} 2760 -370 0 0 0.15 0.15 {}
+T {RV: 6.1 kohm, ICG = 0.19 VDD / RV, 37 uA} 2760 400 0 0 0.15 0.15 {}
+T {MPI: ICG into the sink diode of lna_input} 2940 -300 0 0 0.15 0.15 {}
+T {CG gate from a replica finger} 2900 -470 0 0 0.2 0.2 {}
+T {MPR: ICG into the
+replica CG finger} 3180 -370 0 0 0.15 0.15 {}
+T {CD: 2 pF, holds the CG gate at RF} 2840 -160 0 0 0.15 0.15 {}
+T {MRC: one CG finger, diode} 3200 -110 0 0 0.15 0.15 {}
+T {MRS: two sink fingers, take
+ICG from MRC and ICG from MF} 3200 -45 0 0 0.15 0.15 {}
+T {RR2: 750 ohm, half of RR1} 3180 200 0 0 0.15 0.15 {}
+T {MF: follower in its own p-well,
+holds VT a little under the sink gate} 3460 -290 0 0 0.15 0.15 {}
+T {MPS: ICG into the
+replica sink diode} 3460 -370 0 0 0.15 0.15 {}
+T {MRD: one sink finger, diode} 3460 -40 0 0 0.15 0.15 {}
+T {RR1: 1.5 kohm as RSD} 3460 300 0 0 0.15 0.15 {}
+N 0 -500 120 -500 {lab=VDD}
+N 120 -500 320 -500 {lab=VDD}
+N 320 -500 520 -500 {lab=VDD}
+N 520 -500 700 -500 {lab=VDD}
+N 700 -500 880 -500 {lab=VDD}
+N 880 -500 1060 -500 {lab=VDD}
+N 1060 -500 1560 -500 {lab=VDD}
+N 1560 -500 1780 -500 {lab=VDD}
+N 1780 -500 2000 -500 {lab=VDD}
+N 2000 -500 2240 -500 {lab=VDD}
+N 2240 -500 2580 -500 {lab=VDD}
+N 2580 -500 2740 -500 {lab=VDD}
+N 2740 -500 2960 -500 {lab=VDD}
+N 2960 -500 3160 -500 {lab=VDD}
+N 3160 -500 3340 -500 {lab=VDD}
+N 3340 -500 3440 -500 {lab=VDD}
+N 3440 -500 3660 -500 {lab=VDD}
+N 0 500 120 500 {lab=VSS}
+N 120 500 320 500 {lab=VSS}
+N 320 500 1560 500 {lab=VSS}
+N 1560 500 1780 500 {lab=VSS}
+N 1780 500 1880 500 {lab=VSS}
+N 1880 500 2000 500 {lab=VSS}
+N 2000 500 2140 500 {lab=VSS}
+N 2140 500 2340 500 {lab=VSS}
+N 2340 500 2440 500 {lab=VSS}
+N 2440 500 2580 500 {lab=VSS}
+N 2580 500 2740 500 {lab=VSS}
+N 2740 500 3000 500 {lab=VSS}
+N 3000 500 3160 500 {lab=VSS}
+N 3160 500 3440 500 {lab=VSS}
+N 3440 500 3660 500 {lab=VSS}
+N 120 -500 120 -450 {lab=VDD}
+N 120 -450 120 -420 {lab=VDD}
+N 320 -500 320 -450 {lab=VDD}
+N 320 -450 320 -420 {lab=VDD}
+N 160 -420 200 -420 {lab=PB}
+N 200 -420 280 -420 {lab=PB}
+N 200 -420 200 -320 {lab=PB}
+N 120 -390 120 -320 {lab=PB}
+N 120 -320 120 -230 {lab=PB}
+N 120 -320 200 -320 {lab=PB}
+N 320 -200 320 -170 {lab=VSS}
+N 320 -170 320 500 {lab=VSS}
+N 320 -390 320 -290 {lab=NB}
+N 320 -290 320 -260 {lab=NB}
+N 320 -260 320 -230 {lab=NB}
+N 160 -200 240 -200 {lab=NB}
+N 240 -200 280 -200 {lab=NB}
+N 240 -290 240 -200 {lab=NB}
+N 240 -290 320 -290 {lab=NB}
+N 120 -170 120 -140 {lab=NR}
+N 120 -80 120 500 {lab=VSS}
+N 520 -500 520 -450 {lab=VDD}
+N 520 -450 520 -420 {lab=VDD}
+N 520 -390 520 -360 {lab=IGYR}
+N 520 -360 560 -360 {lab=IGYR}
+N 480 -420 480 -320 {lab=PB}
+N 700 -500 700 -450 {lab=VDD}
+N 700 -450 700 -420 {lab=VDD}
+N 700 -390 700 -360 {lab=IBUF}
+N 700 -360 740 -360 {lab=IBUF}
+N 660 -420 660 -320 {lab=PB}
+N 880 -500 880 -450 {lab=VDD}
+N 880 -450 880 -420 {lab=VDD}
+N 880 -390 880 -360 {lab=IDET}
+N 880 -360 920 -360 {lab=IDET}
+N 840 -420 840 -320 {lab=PB}
+N 1060 -500 1060 -450 {lab=VDD}
+N 1060 -450 1060 -420 {lab=VDD}
+N 1060 -390 1060 -360 {lab=IGM}
+N 1060 -360 1100 -360 {lab=IGM}
+N 1020 -420 1020 -320 {lab=PB}
+N 1240 -320 1240 -180 {lab=PB}
+N 320 -260 1140 -260 {lab=NB}
+N 1140 -260 1140 -80 {lab=NB}
+N 1140 -80 1240 -80 {lab=NB}
+N 1240 -120 1240 -80 {lab=NB}
+N 1280 -150 1360 -150 {lab=S}
+N 1360 -150 1560 -150 {lab=S}
+N 1360 -190 1360 -150 {lab=S}
+N 1560 -500 1560 -280 {lab=VDD}
+N 1560 -280 1560 -230 {lab=VDD}
+N 1560 -230 1560 -200 {lab=VDD}
+N 1360 -280 1560 -280 {lab=VDD}
+N 1360 -280 1360 -250 {lab=VDD}
+N 1560 100 1560 130 {lab=VSS}
+N 1560 130 1560 500 {lab=VSS}
+N 1140 -80 1140 100 {lab=NB}
+N 1140 100 1520 100 {lab=NB}
+N 1560 -170 1560 -150 {lab=S}
+N 1560 -150 1560 0 {lab=S}
+N 1560 0 1560 70 {lab=S}
+N 1780 -500 1780 -450 {lab=VDD}
+N 1780 -450 1780 -420 {lab=VDD}
+N 1740 -420 1740 -320 {lab=PB}
+N 200 -320 480 -320 {lab=PB}
+N 480 -320 660 -320 {lab=PB}
+N 660 -320 840 -320 {lab=PB}
+N 840 -320 1020 -320 {lab=PB}
+N 1020 -320 1240 -320 {lab=PB}
+N 1240 -320 1740 -320 {lab=PB}
+N 1780 100 1780 130 {lab=VSS}
+N 1780 130 1780 500 {lab=VSS}
+N 1560 0 1680 0 {lab=S}
+N 1680 0 1680 100 {lab=S}
+N 1680 100 1740 100 {lab=S}
+N 1780 -390 1780 -200 {lab=Q}
+N 1780 -200 1780 40 {lab=Q}
+N 1780 40 1780 70 {lab=Q}
+N 1600 -200 1780 -200 {lab=Q}
+N 1780 40 1880 40 {lab=Q}
+N 1880 40 1880 70 {lab=Q}
+N 1880 130 1880 500 {lab=VSS}
+N 2000 -500 2000 -330 {lab=VDD}
+N 2000 350 2000 500 {lab=VSS}
+N 2240 -500 2240 -410 {lab=VDD}
+N 2240 -410 2240 -380 {lab=VDD}
+N 2000 -270 2000 -150 {lab=VR}
+N 2000 -150 2000 290 {lab=VR}
+N 2000 -150 2100 -150 {lab=VR}
+N 2240 -350 2240 -260 {lab=CS}
+N 2140 -260 2140 -180 {lab=CS}
+N 2140 -260 2240 -260 {lab=CS}
+N 2240 -260 2340 -260 {lab=CS}
+N 2340 -260 2340 -180 {lab=CS}
+N 2140 100 2140 130 {lab=VSS}
+N 2140 130 2140 500 {lab=VSS}
+N 2340 100 2340 130 {lab=VSS}
+N 2340 130 2340 500 {lab=VSS}
+N 2140 -120 2140 40 {lab=NA}
+N 2140 40 2140 70 {lab=NA}
+N 2180 100 2240 100 {lab=NA}
+N 2240 100 2300 100 {lab=NA}
+N 2240 40 2240 100 {lab=NA}
+N 2140 40 2240 40 {lab=NA}
+N 2580 0 2580 30 {lab=VSS}
+N 2580 30 2580 500 {lab=VSS}
+N 2340 -120 2340 0 {lab=OUT}
+N 2340 0 2340 70 {lab=OUT}
+N 2340 0 2440 0 {lab=OUT}
+N 2440 0 2540 0 {lab=OUT}
+N 2440 0 2440 30 {lab=OUT}
+N 2440 90 2440 500 {lab=VSS}
+N 2380 -150 2400 -150 {lab=VS}
+N 2400 -150 2740 -150 {lab=VS}
+N 2580 -500 2580 -450 {lab=VDD}
+N 2580 -450 2580 -420 {lab=VDD}
+N 2740 -500 2740 -450 {lab=VDD}
+N 2740 -450 2740 -420 {lab=VDD}
+N 2580 -390 2580 -320 {lab=PV}
+N 2580 -320 2580 -30 {lab=PV}
+N 2620 -420 2660 -420 {lab=PV}
+N 2660 -420 2700 -420 {lab=PV}
+N 2660 -420 2660 -320 {lab=PV}
+N 2580 -320 2660 -320 {lab=PV}
+N 2740 -390 2740 -150 {lab=VS}
+N 2740 -150 2740 270 {lab=VS}
+N 2740 330 2740 500 {lab=VSS}
+N 2660 -320 2920 -320 {lab=PV}
+N 2920 -320 3120 -320 {lab=PV}
+N 3120 -320 3400 -320 {lab=PV}
+N 2960 -500 2960 -450 {lab=VDD}
+N 2960 -450 2960 -420 {lab=VDD}
+N 2920 -420 2920 -320 {lab=PV}
+N 2960 -390 2960 -360 {lab=ICG}
+N 2960 -360 3000 -360 {lab=ICG}
+N 3160 -500 3160 -450 {lab=VDD}
+N 3160 -450 3160 -420 {lab=VDD}
+N 3120 -420 3120 -320 {lab=PV}
+N 3160 -390 3160 -250 {lab=VGCG}
+N 3160 -250 3160 -210 {lab=VGCG}
+N 3160 -210 3160 -180 {lab=VGCG}
+N 3120 -210 3120 -150 {lab=VGCG}
+N 3120 -210 3160 -210 {lab=VGCG}
+N 3000 -250 3160 -250 {lab=VGCG}
+N 2960 -250 3000 -250 {lab=VGCG}
+N 3000 -250 3000 -230 {lab=VGCG}
+N 3000 -170 3000 500 {lab=VSS}
+N 3160 -120 3160 -80 {lab=VT}
+N 3160 -80 3160 -30 {lab=VT}
+N 3160 -80 3260 -80 {lab=VT}
+N 3260 -80 3340 -80 {lab=VT}
+N 3160 30 3160 70 {lab=SR2}
+N 3160 130 3160 500 {lab=VSS}
+N 3340 -500 3340 -230 {lab=VDD}
+N 3340 -170 3340 -80 {lab=VT}
+N 3340 -200 3340 -170 {lab=VT}
+N 3440 -500 3440 -450 {lab=VDD}
+N 3440 -450 3440 -420 {lab=VDD}
+N 3400 -420 3400 -320 {lab=PV}
+N 3380 -200 3440 -200 {lab=NSR}
+N 3440 -390 3440 -200 {lab=NSR}
+N 3440 -200 3440 -60 {lab=NSR}
+N 3440 -60 3440 -30 {lab=NSR}
+N 3380 0 3400 0 {lab=NSR}
+N 3380 -60 3440 -60 {lab=NSR}
+N 3380 -60 3380 0 {lab=NSR}
+N 3380 0 3380 60 {lab=NSR}
+N 3200 0 3200 60 {lab=NSR}
+N 3200 60 3380 60 {lab=NSR}
+N 3440 30 3440 170 {lab=SR1}
+N 3440 230 3440 500 {lab=VSS}
 C {iopin.sym} 0 -500 0 1 {name=p6 lab=VDD}
 C {iopin.sym} 0 500 0 1 {name=p7 lab=VSS}
-T {constant-gm core} 40 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -380 0 1 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -380 0 1 {name=l1 lab=VDD}
-T {M3: pMOS diode of the loop} -20 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -380 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -380 0 0 {name=l2 lab=VDD}
-T {M4: mirrors M3 into M1} 340 -340 0 0 0.15 0.15 {}
-N 120 -500 120 -410 {lab=VDD}
-N 320 -500 320 -410 {lab=VDD}
-N 160 -380 200 -380 {lab=PB}
-N 200 -380 280 -380 {lab=PB}
-N 200 -380 200 -330 {lab=PB}
-N 200 -330 120 -330 {lab=PB}
-N 120 -350 120 -330 {lab=PB}
-N 120 -330 120 -270 {lab=PB}
-C {lab_pin.sym} 200 -330 0 0 {name=l3 lab=PB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -240 0 1 {name=M2 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -240 0 1 {name=l4 lab=VSS}
-T {M2: four units, K = 4} -20 -230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -240 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -240 0 0 {name=l5 lab=VSS}
-T {M1: unit nMOS, long for matching} 340 -230 0 0 0.15 0.15 {}
-N 320 -350 320 -290 {lab=NB}
-N 320 -290 320 -270 {lab=NB}
-N 160 -240 240 -240 {lab=NB}
-N 240 -240 280 -240 {lab=NB}
-N 240 -240 240 -290 {lab=NB}
-N 240 -290 320 -290 {lab=NB}
-C {lab_pin.sym} 240 -290 0 1 {name=l6 lab=NB}
-N 320 -210 320 500 {lab=VSS}
-N 120 -210 120 -180 {lab=NR}
-C {lab_pin.sym} 120 -180 0 1 {name=l7 lab=NR}
-C {sg13g2_pr/rppd.sym} 120 -150 0 0 {name=RB w=0.5e-6 l=10.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RB: 5.8 kohm, 20 uA at tt} 140 -160 0 0 0.15 0.15 {}
-N 120 -120 120 500 {lab=VSS}
-T {bias outputs, 20 uA each} 480 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -380 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -380 0 1 {name=l8 lab=PB}
-C {lab_pin.sym} 520 -380 0 0 {name=l9 lab=VDD}
-N 520 -500 520 -410 {lab=VDD}
-N 520 -350 520 -300 {lab=IGYR}
-N 520 -300 560 -300 {lab=IGYR}
-C {opin.sym} 560 -300 0 0 {name=p3 lab=IGYR}
-T {M5: IGYR, 20 uA} 480 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -380 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -380 0 1 {name=l10 lab=PB}
-C {lab_pin.sym} 700 -380 0 0 {name=l11 lab=VDD}
-N 700 -500 700 -410 {lab=VDD}
-N 700 -350 700 -300 {lab=IBUF}
-N 700 -300 740 -300 {lab=IBUF}
-C {opin.sym} 740 -300 0 0 {name=p4 lab=IBUF}
-T {M6: IBUF, 20 uA} 660 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -380 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 -380 0 1 {name=l12 lab=PB}
-C {lab_pin.sym} 880 -380 0 0 {name=l13 lab=VDD}
-N 880 -500 880 -410 {lab=VDD}
-N 880 -350 880 -300 {lab=IDET}
-N 880 -300 920 -300 {lab=IDET}
-C {opin.sym} 920 -300 0 0 {name=p5 lab=IDET}
-T {M7: IDET, 20 uA} 840 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -380 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -380 0 1 {name=l14 lab=PB}
-C {lab_pin.sym} 1060 -380 0 0 {name=l15 lab=VDD}
-N 1060 -500 1060 -410 {lab=VDD}
-N 1060 -350 1060 -300 {lab=IGM}
-N 1060 -300 1100 -300 {lab=IGM}
-C {opin.sym} 1100 -300 0 0 {name=p2 lab=IGM}
-T {M8: IGM, 20 uA for gm_t and gm_c} 1020 -260 0 0 0.15 0.15 {}
-T {start-up} 1100 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 1 {name=MS1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -30 0 1 {name=l16 lab=PB}
-C {lab_pin.sym} 1120 30 0 1 {name=l17 lab=NB}
-C {lab_pin.sym} 1120 0 0 1 {name=l18 lab=VSS}
-T {MS1: injects PB to NB while S is high} 1000 60 0 0 0.15 0.15 {}
-N 1160 0 1320 0 {lab=S}
-C {sg13g2_pr/cap_cmim.sym} 1240 -300 0 0 {name=CS model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-T {CS: 0.1 pF, lifts S with a fast supply ramp} 1100 -420 0 0 0.15 0.15 {}
-N 1240 -500 1240 -330 {lab=VDD}
-N 1240 -270 1240 -200 {lab=S}
-N 1240 -200 1320 -200 {lab=S}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -300 0 1 {name=MSP l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -300 0 1 {name=l19 lab=VDD}
-T {MSP: weak pull-up of S, loses to MSN} 1330 -380 0 0 0.15 0.15 {}
-N 1320 -500 1320 -330 {lab=VDD}
-N 1320 -270 1320 -200 {lab=S}
-N 1320 -200 1320 -100 {lab=S}
-N 1320 -100 1320 0 {lab=S}
-N 1320 0 1320 70 {lab=S}
-C {lab_pin.sym} 1320 -100 0 1 {name=l20 lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MSN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 100 0 1 {name=l21 lab=NB}
-C {lab_pin.sym} 1320 100 0 0 {name=l22 lab=VSS}
-T {MSN: clears S once NB carries the loop current} 1160 160 0 0 0.15 0.15 {}
-N 1320 130 1320 500 {lab=VSS}
-N 1360 -300 1420 -300 {lab=Q}
-N 1420 -300 1420 -240 {lab=Q}
-N 1420 -240 1520 -240 {lab=Q}
-N 1320 -100 1420 -100 {lab=S}
-N 1420 -100 1420 100 {lab=S}
-N 1420 100 1480 100 {lab=S}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MQ l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 -300 0 1 {name=l23 lab=PB}
-C {lab_pin.sym} 1520 -300 0 0 {name=l24 lab=VDD}
-T {MQ: raises Q once the loop conducts} 1540 -360 0 0 0.15 0.15 {}
-N 1520 -500 1520 -330 {lab=VDD}
-N 1520 -270 1520 -240 {lab=Q}
-N 1520 -240 1520 40 {lab=Q}
-N 1520 40 1520 70 {lab=Q}
-C {lab_pin.sym} 1520 -240 0 0 {name=l25 lab=Q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MQN l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 100 0 0 {name=l26 lab=VSS}
-T {MQN: holds Q low while S is high} 1440 180 0 0 0.15 0.15 {}
-N 1520 130 1520 500 {lab=VSS}
-N 1520 40 1600 40 {lab=Q}
-N 1600 40 1600 70 {lab=Q}
-C {sg13g2_pr/cap_cmim.sym} 1600 100 0 0 {name=CQ model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-T {CQ: 0.1 pF, holds Q low with a fast supply ramp} 1440 220 0 0 0.15 0.15 {}
-N 1600 130 1600 500 {lab=VSS}
-T {ICG loop: VS = VR, ICG = 0.19 VDD / RV} 1760 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=RD1 w=0.5e-6 l=165.54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RD1: 85 kohm, VR = 0.19 VDD} 1680 -420 0 0 0.15 0.15 {}
-N 1800 -500 1800 -330 {lab=VDD}
-N 1800 -270 1800 -250 {lab=VR}
-N 1800 -250 1800 170 {lab=VR}
-N 1800 -250 1900 -250 {lab=VR}
-C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=RD2 w=0.5e-6 l=38.57e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RD2: 20 kohm} 1700 250 0 0 0.15 0.15 {}
-N 1800 230 1800 500 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -380 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 -380 0 1 {name=l27 lab=PB}
-C {lab_pin.sym} 2020 -380 0 0 {name=l28 lab=VDD}
-T {MT: 10 uA tail} 2060 -420 0 0 0.15 0.15 {}
-N 2020 -500 2020 -410 {lab=VDD}
-N 2020 -350 2020 -310 {lab=CS}
-N 1940 -310 2020 -310 {lab=CS}
-N 2020 -310 2080 -310 {lab=CS}
-N 1940 -310 1940 -280 {lab=CS}
-N 2080 -310 2080 -280 {lab=CS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -250 0 0 {name=MA l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 -250 0 0 {name=l29 lab=VDD}
-T {MA: input pair, pMOS for a common mode near 0.23 V} 1830 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -250 0 1 {name=MB l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 -250 0 1 {name=l30 lab=VDD}
-T {MB: senses VS} 2170 -240 0 0 0.15 0.15 {}
-N 1940 -220 1940 40 {lab=NA}
-N 1940 40 1940 70 {lab=NA}
-N 2010 100 2010 40 {lab=NA}
-N 2010 40 1940 40 {lab=NA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 100 0 1 {name=MLA l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 100 0 1 {name=l31 lab=VSS}
-T {MLA: mirror load, long for gain and low offset} 1830 160 0 0 0.15 0.15 {}
-N 1980 100 2010 100 {lab=NA}
-N 2010 100 2040 100 {lab=NA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2060 100 0 0 {name=MLB l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 100 0 0 {name=l32 lab=VSS}
-T {MLB: mirror load output} 1980 200 0 0 0.15 0.15 {}
-N 1940 130 1940 500 {lab=VSS}
-N 2080 130 2080 500 {lab=VSS}
-N 2080 -220 2080 0 {lab=OUT}
-N 2080 0 2080 70 {lab=OUT}
-N 2080 0 2160 0 {lab=OUT}
-N 2160 0 2240 0 {lab=OUT}
-C {sg13g2_pr/cap_cmim.sym} 2160 30 0 0 {name=CC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-T {CC: 0.5 pF dominant pole, holds the loop off at power-up} 2100 260 0 0 0.15 0.15 {}
-N 2160 60 2160 500 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2260 0 0 0 {name=MN2 l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 0 0 0 {name=l33 lab=VSS}
-T {MN2: second stage} 2300 30 0 0 0.15 0.15 {}
-N 2280 30 2280 500 {lab=VSS}
-N 2120 -250 2160 -250 {lab=VS}
-N 2160 -250 2160 -150 {lab=VS}
-N 2160 -150 2440 -150 {lab=VS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -380 0 1 {name=MPD l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 -380 0 1 {name=l34 lab=VDD}
-T {MPD: diode of the ICG mirrors} 2150 -440 0 0 0.15 0.15 {}
-N 2280 -500 2280 -410 {lab=VDD}
-N 2280 -350 2280 -320 {lab=PV}
-N 2280 -320 2280 -30 {lab=PV}
-N 2320 -380 2360 -380 {lab=PV}
-N 2360 -380 2400 -380 {lab=PV}
-N 2360 -380 2360 -320 {lab=PV}
-N 2360 -320 2280 -320 {lab=PV}
-C {lab_pin.sym} 2360 -320 0 0 {name=l35 lab=PV}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -380 0 0 {name=MP l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2440 -380 0 0 {name=l36 lab=VDD}
-T {MP: loop copy into RV} 2460 -340 0 0 0.15 0.15 {}
-N 2440 -500 2440 -410 {lab=VDD}
-N 2440 -350 2440 -150 {lab=VS}
-N 2440 -150 2440 70 {lab=VS}
-C {lab_pin.sym} 2440 -150 0 0 {name=l37 lab=VS}
-C {sg13g2_pr/rppd.sym} 2440 100 0 0 {name=RV w=0.5e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RV: 6.1 kohm, ICG = 0.19 VDD / RV, 37 uA} 2460 130 0 0 0.15 0.15 {}
-N 2440 130 2440 500 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2620 -380 0 0 {name=MPI l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2600 -380 0 1 {name=l38 lab=PV}
-C {lab_pin.sym} 2640 -380 0 0 {name=l39 lab=VDD}
-T {MPI: ICG into the sink diode of lna_input} 2560 -440 0 0 0.15 0.15 {}
-N 2640 -500 2640 -410 {lab=VDD}
-N 2640 -350 2640 -300 {lab=ICG}
-N 2640 -300 2700 -300 {lab=ICG}
-C {opin.sym} 2700 -300 0 0 {name=p1 lab=ICG}
-T {CG gate from a replica finger} 2720 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2820 -380 0 0 {name=MPR l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2800 -380 0 1 {name=l40 lab=PV}
-C {lab_pin.sym} 2840 -380 0 0 {name=l41 lab=VDD}
-T {MPR: ICG into the replica CG finger} 2870 -350 0 0 0.15 0.15 {}
-N 2840 -500 2840 -410 {lab=VDD}
-N 2840 -350 2840 -250 {lab=VGCG}
-N 2840 -250 2840 -210 {lab=VGCG}
-N 2840 -210 2840 -180 {lab=VGCG}
-N 2800 -150 2800 -210 {lab=VGCG}
-N 2800 -210 2840 -210 {lab=VGCG}
-N 2840 -250 2760 -250 {lab=VGCG}
-N 2760 -250 2720 -250 {lab=VGCG}
-C {opin.sym} 2720 -250 0 1 {name=p0 lab=VGCG}
-C {sg13g2_pr/cap_cmim.sym} 2760 -220 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-T {CD: 2 pF, holds the CG gate at RF} 2600 -180 0 0 0.15 0.15 {}
-N 2760 -190 2760 500 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -150 0 0 {name=MRC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2840 -150 0 0 {name=l42 lab=VSS}
-T {MRC: one CG finger, diode} 2870 -140 0 0 0.15 0.15 {}
-N 2840 -120 2840 -80 {lab=VT}
-N 2840 -80 2840 -30 {lab=VT}
-N 2840 -80 2940 -80 {lab=VT}
-N 2940 -80 2970 -80 {lab=VT}
-N 2970 -80 3020 -80 {lab=VT}
-C {lab_pin.sym} 2940 -80 0 0 {name=l43 lab=VT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2860 0 0 1 {name=MRS l=0.2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2840 0 0 1 {name=l44 lab=VSS}
-T {MRS: two sink fingers, take ICG from MRC and ICG from MF} 2600 200 0 0 0.15 0.15 {}
-N 2840 30 2840 70 {lab=SR2}
-C {sg13g2_pr/rppd.sym} 2840 100 0 0 {name=RR2 w=1e-6 l=2.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RR2: 750 ohm, half of RR1} 2860 110 0 0 0.15 0.15 {}
-N 2840 130 2840 500 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 -200 0 1 {name=MF l=0.2u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MF: follower in its own p-well, holds VT a little under the sink gate} 2880 -290 0 0 0.15 0.15 {}
-N 3020 -500 3020 -230 {lab=VDD}
-N 3020 -170 3020 -80 {lab=VT}
-N 3020 -200 2970 -200 {lab=VT}
-N 2970 -200 2970 -80 {lab=VT}
-N 3060 -200 3120 -200 {lab=NSR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -380 0 0 {name=MPS l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3080 -380 0 1 {name=l45 lab=PV}
-C {lab_pin.sym} 3120 -380 0 0 {name=l46 lab=VDD}
-T {MPS: ICG into the replica sink diode} 3140 -350 0 0 0.15 0.15 {}
-N 3120 -500 3120 -410 {lab=VDD}
-N 3120 -350 3120 -200 {lab=NSR}
-N 3120 -200 3120 -60 {lab=NSR}
-N 3120 -60 3120 -30 {lab=NSR}
-N 3080 0 3080 -60 {lab=NSR}
-N 3080 -60 3120 -60 {lab=NSR}
-N 2880 0 3080 0 {lab=NSR}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 0 0 0 {name=MRD l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3120 0 0 0 {name=l47 lab=VSS}
-T {MRD: one sink finger, diode} 3140 -40 0 0 0.15 0.15 {}
-N 3120 30 3120 70 {lab=SR1}
-C {sg13g2_pr/rppd.sym} 3120 100 0 0 {name=RR1 w=0.5e-6 l=2.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RR1: 1.5 kohm as RSD} 3140 110 0 0 0.15 0.15 {}
-N 3120 130 3120 500 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -420 0 1 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -420 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -200 0 1 {name=M2 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 120 -110 0 0 {name=RB w=0.5e-6 l=10.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -420 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {opin.sym} 560 -360 0 0 {name=p3 lab=IGYR}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {opin.sym} 740 -360 0 0 {name=p4 lab=IBUF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -420 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {opin.sym} 920 -360 0 0 {name=p5 lab=IDET}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -420 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {opin.sym} 1100 -360 0 0 {name=p2 lab=IGM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -150 0 1 {name=MS1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 -220 0 0 {name=CS model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -200 0 1 {name=MSP l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 100 0 0 {name=MSN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -420 0 0 {name=MQ l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 100 0 0 {name=MQN l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1880 100 0 0 {name=CQ model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=RD1 w=0.5e-6 l=165.54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 320 0 0 {name=RD2 w=0.5e-6 l=38.57e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -380 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -150 0 0 {name=MA l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -150 0 1 {name=MB l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 100 0 1 {name=MLA l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 100 0 0 {name=MLB l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2440 60 0 0 {name=CC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 0 0 0 {name=MN2 l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -420 0 1 {name=MPD l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -420 0 0 {name=MP l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2740 300 0 0 {name=RV w=0.5e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -420 0 0 {name=MPI l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {opin.sym} 3000 -360 0 0 {name=p1 lab=ICG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -420 0 0 {name=MPR l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {opin.sym} 2960 -250 0 1 {name=p0 lab=VGCG}
+C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 -150 0 0 {name=MRC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 0 0 1 {name=MRS l=0.2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3160 100 0 0 {name=RR2 w=1e-6 l=2.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -200 0 1 {name=MF l=0.2u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 -420 0 0 {name=MPS l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3420 0 0 0 {name=MRD l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3440 200 0 0 {name=RR1 w=0.5e-6 l=2.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -320 0 0 {name=l1 lab=PB}
+C {lab_pin.sym} 120 -200 0 1 {name=l2 lab=VSS}
+C {lab_pin.sym} 240 -290 0 1 {name=l3 lab=NB}
+C {lab_pin.sym} 120 -140 0 1 {name=l4 lab=NR}
+C {lab_pin.sym} 1240 -150 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 1560 -150 0 1 {name=l6 lab=S}
+C {lab_pin.sym} 1780 -200 0 0 {name=l7 lab=Q}
+C {lab_pin.sym} 2200 -380 0 0 {name=l8 lab=PB}
+C {lab_pin.sym} 2140 -150 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 2340 -150 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} 2660 -320 0 0 {name=l11 lab=PV}
+C {lab_pin.sym} 2740 -150 0 0 {name=l12 lab=VS}
+C {lab_pin.sym} 3160 -150 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 3160 0 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 3260 -80 0 0 {name=l15 lab=VT}
+C {lab_pin.sym} 3440 0 0 0 {name=l16 lab=VSS}

@@ -20,9 +20,9 @@ C {sg13g2_pr/rppd.sym} 100 -150 0 0 {name=RDV w=1e-6 l=5.5e-6 model=rppd body=VS
 T {RDV: 28 mV test step, large against the pair's offset at ss_hot} -60 -270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 0 0 0 {name=MD w=1u l=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MD: takes IGYR, sets the pair common mode} -60 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -30 0 0 {name=CVCM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -10 0 0 {name=CVCM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {CVCM: 0.6 pF, quiet pair gates} 160 100 0 0 0.15 0.15 {}
-C {lab_pin.sym} 260 -60 0 0 {name=l1 lab=VCM}
+C {lab_pin.sym} 320 -60 0 1 {name=l1 lab=VCM}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 1 {name=PD w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PD: mirror diode of the replica amplifier, long for low CLM} 340 -370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=PM w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -31,25 +31,23 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 1 {name=MRCB w=2u l=0.13u ng=2 m=1 mod
 T {MRCB: equal drain voltage on both halves} 340 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -150 0 0 {name=MRCA w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MRCA: as MRCB} 800 -140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 530 -150 0 1 {name=l2 lab=VSS}
-C {lab_pin.sym} 790 -150 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 530 -150 0 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 790 -150 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 660 -110 0 0 {name=l4 lab=CASG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -80 0 0 {name=MIS w=1u l=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MIS: half of IGYR, the current gm x 28 mV must match} 240 130 0 0 0.15 0.15 {}
-C {lab_pin.sym} 350 -80 0 1 {name=l5 lab=VCM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 0 {name=MRB w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MRB: replica of one gm unit} 340 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 1 {name=MRA w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MRA: replica unit, gate 28 mV above MRB} 800 40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 490 0 0 1 {name=l6 lab=VCM}
-C {lab_pin.sym} 590 0 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 730 0 0 1 {name=l8 lab=VSS}
-C {lab_pin.sym} 830 0 0 0 {name=l9 lab=IGYR}
+C {lab_pin.sym} 590 0 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 730 0 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 830 0 0 1 {name=l7 lab=IGYR}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 150 0 1 {name=MRT w=4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MRT: replica tail, master of every tail} 720 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 -200 0 0 {name=CTAIL model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 -180 0 0 {name=CTAIL model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {CTAIL: 0.6 pF dominant pole of the replica loop} 920 -290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1000 -270 0 0 {name=l10 lab=VTAIL}
+C {lab_pin.sym} 1000 -270 0 0 {name=l8 lab=VTAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -100 0 0 {name=MGT w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MGT: half a replica tail} 1110 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -300 0 1 {name=PG1 w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -58,92 +56,90 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 0 {name=PG2 w=4u l=0.5u ng=2 m=1 mode
 T {PG2: feeds the gm1 reference} 1320 -350 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1280 -180 0 0 {name=RCS w=1e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RCS: 10 kohm, cascode gate above G1REF} 1300 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 -210 0 0 {name=CCAS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1460 -190 0 0 {name=CCAS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {CCAS: 0.6 pF cascode gate decoupling} 1480 -290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1500 -240 0 0 {name=l11 lab=CASG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -80 0 0 {name=MGC w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MGC: holds MG at gm1's drain voltage} 1080 120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1310 -80 0 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 1200 -240 0 0 {name=l9 lab=CASG}
+C {lab_pin.sym} 1310 -80 0 1 {name=l10 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 30 0 1 {name=MG w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MG: gm1 unit at the replica density} 1300 90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 30 0 0 {name=l13 lab=G1REF}
+C {lab_pin.sym} 1420 30 0 1 {name=l11 lab=G1REF}
 C {iopin.sym} 1700 -140 0 1 {name=p0 lab=TANK}
 C {sg13g2_pr/cap_cmim.sym} 1800 -110 0 0 {name=CC1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 T {CC1: 0.5 pF from the tank to gm1} 1690 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1800 120 0 0 {name=RG1 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RG1: 10 kohm gm1 gate bias} 1690 200 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1800 180 0 1 {name=l14 lab=G1REF}
+T {RG1: 10 kohm gm1 gate bias} 1630 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2020 -340 0 0 {name=RSX w=4e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RSX: degenerates MPX, which quiets X} 1830 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -260 0 1 {name=MPX w=48u l=0.3u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPX: X load, a current source at RF} 1830 -300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=MCAS w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MCAS: keeps gm1's output conductance off X} 1830 -100 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1950 -150 0 1 {name=l15 lab=CASG}
-C {lab_pin.sym} 2050 -150 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 2050 -150 0 1 {name=l12 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2140 -340 0 0 {name=CPX model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {CPX: 0.6 pF, holds the load gate at RF} 2170 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2140 -230 0 0 {name=RPX w=0.5e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RPX: 40 kohm, MPX a diode at DC only} 2170 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2280 -230 0 0 {name=RPB w=0.5e-6 l=320e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RPB: 160 kohm, with RPX holds X 1.25 x the load gate, 60 mV more for MCAS} 2310 -300 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2310 -200 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} 2310 -200 0 1 {name=l13 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M1 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1: gm1, always-on part, large so X noise is small on the tank} 1830 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=M1B0 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1B0: gm1 bit 0, small: X has no headroom for more} 2250 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 120 0 0 {name=MS10 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MS10: bit 0 switch} 2260 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2250 0 0 0 {name=l18 lab=VSS}
-C {lab_pin.sym} 2150 120 0 1 {name=l19 lab=TUNE0}
+C {lab_pin.sym} 2250 0 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 2150 120 0 0 {name=l15 lab=TUNE0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M1B1 w=4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1B1: gm1 bit 1} 2450 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 120 0 0 {name=MS11 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MS11: bit 1 switch} 2460 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2450 0 0 0 {name=l20 lab=VSS}
-C {lab_pin.sym} 2350 120 0 1 {name=l21 lab=TUNE1}
+C {lab_pin.sym} 2450 0 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 2350 120 0 0 {name=l17 lab=TUNE1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=M1B2 w=6u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1B2: gm1 bit 2} 2650 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 120 0 0 {name=MS12 w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MS12: bit 2 switch} 2660 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2650 0 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 2550 120 0 1 {name=l23 lab=TUNE2}
-C {sg13g2_pr/cap_cmim.sym} 2760 -110 0 0 {name=CX model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2650 0 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 2550 120 0 0 {name=l19 lab=TUNE2}
+C {sg13g2_pr/cap_cmim.sym} 2760 -90 0 0 {name=CX model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 T {CX: adds to C2, centres the codes in the chain} 2700 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2880 -110 0 0 {name=CCX model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 T {CCX: 0.34 pF, X to the pair} 2820 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2880 30 0 0 {name=RGA w=0.5e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RGA: 40 kohm pair gate bias} 2900 60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2880 90 0 1 {name=l24 lab=VCM}
+C {lab_pin.sym} 2880 90 0 1 {name=l20 lab=VCM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -40 0 0 {name=MA w=30u l=0.13u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MA: gm2 pair, wide so TS keeps the tails saturated at code 7} 3040 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3240 -40 0 1 {name=MB w=30u l=0.13u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MB: gm2 pair, returns current to the tank} 3300 -100 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3050 -40 0 0 {name=l25 lab=VSS}
-C {lab_pin.sym} 3190 -40 0 1 {name=l26 lab=VSS}
-C {lab_pin.sym} 3290 -40 0 0 {name=l27 lab=VCM}
-C {lab_pin.sym} 3220 -140 0 0 {name=l28 lab=TANK}
+C {lab_pin.sym} 3050 -40 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 3190 -40 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 3290 -40 0 1 {name=l23 lab=VCM}
+C {lab_pin.sym} 3220 -140 0 0 {name=l24 lab=TANK}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 100 0 0 {name=MT w=6u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MT: tail, always-on part, sets code 0} 3000 330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3040 160 0 1 {name=l29 lab=VTAIL}
+C {lab_pin.sym} 3040 160 0 0 {name=l25 lab=VTAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 100 0 0 {name=MTB0 w=6u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MTB0: tail bit 0} 3350 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 220 0 0 {name=MST0 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MST0: tail bit 0 switch} 3360 290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3350 100 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 3250 220 0 1 {name=l31 lab=TUNE0}
+C {lab_pin.sym} 3350 100 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 3250 220 0 0 {name=l27 lab=TUNE0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 100 0 0 {name=MTB1 w=10u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MTB1: tail bit 1} 3550 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 220 0 0 {name=MST1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MST1: tail bit 1 switch} 3560 290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3550 100 0 0 {name=l32 lab=VSS}
-C {lab_pin.sym} 3450 220 0 1 {name=l33 lab=TUNE1}
+C {lab_pin.sym} 3550 100 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 3450 220 0 0 {name=l29 lab=TUNE1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 100 0 0 {name=MTB2 w=48u l=0.5u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MTB2: tail bit 2, large so code 7 passes 2.5 GHz at ss_hot} 3750 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 220 0 0 {name=MST2 w=48u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MST2: tail bit 2 switch} 3760 290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3750 100 0 0 {name=l34 lab=VSS}
-C {lab_pin.sym} 3650 220 0 1 {name=l35 lab=TUNE2}
+C {lab_pin.sym} 3750 100 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 3650 220 0 0 {name=l31 lab=TUNE2}
 N -100 -400 560 -400 {lab=VDD}
 N 560 -400 760 -400 {lab=VDD}
 N 760 -400 1100 -400 {lab=VDD}
@@ -181,9 +177,10 @@ N 100 0 130 0 {lab=VSS}
 N 130 0 130 30 {lab=VSS}
 N 100 30 130 30 {lab=VSS}
 N 100 30 100 500 {lab=VSS}
+N 200 -60 200 -40 {lab=VCM}
 N 100 -60 200 -60 {lab=VCM}
-N 200 -60 260 -60 {lab=VCM}
-N 200 0 200 500 {lab=VSS}
+N 200 -60 320 -60 {lab=VCM}
+N 200 20 200 500 {lab=VSS}
 N 560 -400 560 -330 {lab=VDD}
 N 760 -400 760 -330 {lab=VDD}
 N 530 -300 560 -300 {lab=VDD}
@@ -205,7 +202,8 @@ N 660 -150 720 -150 {lab=CASG}
 N 660 -150 660 -110 {lab=CASG}
 N 420 -220 420 -110 {lab=RMIR}
 N 420 -220 560 -220 {lab=RMIR}
-N 350 -80 380 -80 {lab=VCM}
+N 320 -80 380 -80 {lab=VCM}
+N 320 -80 320 -60 {lab=VCM}
 N 420 -80 450 -80 {lab=VSS}
 N 450 -80 450 -50 {lab=VSS}
 N 420 -50 450 -50 {lab=VSS}
@@ -213,6 +211,9 @@ N 420 -50 420 500 {lab=VSS}
 N 560 -120 560 -30 {lab=DRB}
 N 760 -120 760 -30 {lab=DRA}
 N 490 0 520 0 {lab=VCM}
+N 490 0 490 40 {lab=VCM}
+N 320 40 490 40 {lab=VCM}
+N 320 -60 320 40 {lab=VCM}
 N 560 0 590 0 {lab=VSS}
 N 730 0 760 0 {lab=VSS}
 N 800 0 830 0 {lab=IGYR}
@@ -229,10 +230,11 @@ N 760 -270 760 -230 {lab=VTAIL}
 N 760 -230 760 -180 {lab=VTAIL}
 N 760 -230 900 -230 {lab=VTAIL}
 N 900 -230 960 -230 {lab=VTAIL}
+N 960 -230 960 -210 {lab=VTAIL}
 N 700 150 900 150 {lab=VTAIL}
 N 900 -230 900 150 {lab=VTAIL}
 N 1000 -270 1000 -230 {lab=VTAIL}
-N 960 -170 960 500 {lab=VSS}
+N 960 -150 960 500 {lab=VSS}
 N 960 -230 1000 -230 {lab=VTAIL}
 N 1000 -230 1000 -100 {lab=VTAIL}
 N 1000 -100 1060 -100 {lab=VTAIL}
@@ -256,8 +258,9 @@ N 1100 -70 1100 500 {lab=VSS}
 N 1280 -270 1280 -240 {lab=CASG}
 N 1280 -240 1280 -210 {lab=CASG}
 N 1280 -240 1460 -240 {lab=CASG}
-N 1460 -240 1500 -240 {lab=CASG}
-N 1460 -180 1460 500 {lab=VSS}
+N 1460 -240 1950 -240 {lab=CASG}
+N 1460 -240 1460 -220 {lab=CASG}
+N 1460 -160 1460 500 {lab=VSS}
 N 1200 -80 1240 -80 {lab=CASG}
 N 1200 -240 1200 -80 {lab=CASG}
 N 1200 -240 1280 -240 {lab=CASG}
@@ -268,6 +271,8 @@ N 1280 -130 1380 -130 {lab=G1REF}
 N 1380 -130 1380 30 {lab=G1REF}
 N 1320 30 1380 30 {lab=G1REF}
 N 1380 30 1420 30 {lab=G1REF}
+N 1420 30 1420 220 {lab=G1REF}
+N 1420 220 1800 220 {lab=G1REF}
 N 1280 -50 1280 0 {lab=DG}
 N 1250 30 1280 30 {lab=VSS}
 N 1250 30 1250 60 {lab=VSS}
@@ -276,7 +281,7 @@ N 1280 60 1280 500 {lab=VSS}
 N 1700 -140 1800 -140 {lab=TANK}
 N 1800 -80 1800 60 {lab=G1}
 N 1800 60 1800 90 {lab=G1}
-N 1800 150 1800 180 {lab=G1REF}
+N 1800 150 1800 220 {lab=G1REF}
 N 2020 -400 2020 -370 {lab=VDD}
 N 2020 -310 2020 -290 {lab=SX}
 N 1990 -260 2020 -260 {lab=VDD}
@@ -284,6 +289,7 @@ N 1990 -400 1990 -260 {lab=VDD}
 N 2020 -230 2020 -200 {lab=X}
 N 2020 -200 2020 -180 {lab=X}
 N 1950 -150 1980 -150 {lab=CASG}
+N 1950 -240 1950 -150 {lab=CASG}
 N 2020 -150 2050 -150 {lab=VSS}
 N 2140 -400 2140 -370 {lab=VDD}
 N 2140 -310 2140 -260 {lab=PX}
@@ -335,7 +341,8 @@ N 2620 120 2650 120 {lab=VSS}
 N 2650 120 2650 150 {lab=VSS}
 N 2620 150 2650 150 {lab=VSS}
 N 2620 150 2620 500 {lab=VSS}
-N 2760 -80 2760 500 {lab=VSS}
+N 2760 -140 2760 -120 {lab=X}
+N 2760 -60 2760 500 {lab=VSS}
 N 2880 -80 2880 -40 {lab=GA}
 N 2880 -40 2880 0 {lab=GA}
 N 2880 60 2880 90 {lab=VCM}
