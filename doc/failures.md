@@ -126,7 +126,11 @@ ss_cold, -2.55 dB at ff_hot and +1.30 dB at ff_cold. Of that, the pair's source 
    (4.9 uS at 8 uA against the load's 2.9 uS), so the load falls as the current rises. A
    wider pair (W/L = 80), ratio-1 mirrors at L = 2 um and a 345 kohm load on DO still gave
    about I^0.6. No tail-current law can flatten the DET change while the output stage is this
-   nonlinear in its current.
+   nonlinear in its current. With MNO cascoded (and the PTAT core and loop left on while EN is
+   low, so that DET's power-up does not wait for them) the gain rose faster than the current
+   instead, because DO's level is then set by the small difference of the two ×3 mirrors'
+   currents in 115 kohm: at tt it moved DET from 0.63 to 1.05 V as the tail went from 2 to
+   30 uA, and at ss_cold the output stage left saturation above 8 uA.
 What is left to build: a readout that is linear in its tail current (cascoded output mirrors,
 or a resistive differential load), a PTAT core that follows T/R within about 2 %, and a flat
 I_flat (the ICG path carries VDD, which alone costs ±0.4 dB over the supply range).
