@@ -1,24 +1,36 @@
 loopback: whole chain with its logic; RX gain at 2.45 GHz, then DET with the loopback off and on
 * Trapezoidal integration with a tight truncation error: gear's damping, or the steps that the
 * default error allows on a small tone, take 0.3 to 0.9 dB off the tone against AC.
+* We use KLU, because the default sparse solver spent 40 % of the ss_cold run on factoring. KLU
+* warns of a singular matrix on the first try of some operating points, and gmin stepping then
+* reaches the same solution as the default solver.
 .include ../spice/huia_front.spice
 .include ../spice/lna_core.spice
 .include $ROOT/build/ctrl/huia_ctrl.spice
-.option method=trap trtol=2
+.option method=trap trtol=2 klu
 .include chain.inc
-.include search_copy.inc
 
+* The trim search sees the logic-free copy alone and the transient the chain with its logic
+* alone, since an unpowered copy would still cost its share of every time step.
+.param search=1
+.if (search == 1)
+.include search_copy.inc
+.else
 xdut ant tx rx det mode0 mode1 tune0 tune1 tune2 clk rst_n vdd 0 huia_front
+.endif
 
 * ANT: -40 dBm (6.32 mV EMF), the level that the loopback gives RXS, while the chain is in RX,
 * then the tester's 50 ohm alone
 * TX: the PA's -10 dBm (0.2 V EMF) once the logic holds TEST
 * timeline (ns): RX from 109 with the ANT tone from 115 to 160, TEST_OFF from 297, where DET
-* powers up, the TX tone from 710, DET read from 720 to 740, MODE to TEST_ON at 750, TEST_ON
-* from 797, DET read from 980 to 1000. DET's power-up is slew limited at ss_cold and takes
-* about 380 ns from the enable, and its small-signal time constant is up to 43 ns there
-* (det_law), so the reads leave it within about 1 % of its change.
-.param ant_on=115n ant_off=160n tx_on=710n mode_on=750n
+* powers up, MODE to TEST_ON at 718.75, the TX tone from 724.3, DET read from 729 to 734, Mrxsh
+* open from 734.4, TEST_ON from 765.6, DET read from 946 to 951.
+* The logic acts on MODE only at the edge at 734.4, so the first read still sees TEST_OFF. The
+* TX tone starts on a zero crossing, and DET off settles from it within 5 ns. DET's power-up is
+* slew limited at ss_cold and ends about 380 ns after the enable. After TEST_ON DET rings at
+* ss_hot, 0.17 mV low at 110 ns and 0.05 mV high at 150 ns, and it comes within 0.02 mV of its
+* level by 180 ns, where the second read starts.
+.param ant_on=115n ant_off=160n tx_on=724.2857n mode_on=718.75n
 vant ant_ac 0 dc 0 ac 1
 bant ant_src ant_ac v = 6.32m*sin(6.283185307*2.45g*time)*(time > {ant_on})*(time < {ant_off})
 vtx tx_ac 0 dc 0
@@ -35,7 +47,7 @@ xmode0 mode0 mode0_in vdrv 0 sg13g2_buf_1
 xmode1 mode1 mode1_in vdrv 0 sg13g2_buf_1
 
 .control
-save v(search_rx) v(rx) v(ant_src) v(det) v(xdut.grx) v(xdut.grxsh) v(xdut.glb) v(xdut.gtxsh) v(xdut.det_en)
+save v(search_rx)
 
 * trim search on the logic-free copy, since the logic sits in reset at the operating point
 let code = 0
@@ -59,17 +71,20 @@ echo "code = $&best"
 let search_gain_db = db(2*best_gain)
 echo "search_gain_db = $&search_gain_db"
 
+* the chain with its logic at the picked code
 alterparam code = $&best
+alterparam search = 0
 reset
-alter @vsearch[dc] = 0
-tran 10p 1000n 0 1n
+delete all
+save v(rx) v(ant_src) v(det) v(xdut.grx) v(xdut.glb) v(xdut.gtxsh) v(xdut.det_en)
+tran 10p 951n 0 1n
 meas tran rx_gate_v find v(xdut.grx) at=160n
-meas tran lb_gate_off_v find v(xdut.glb) at=740n
-meas tran lb_gate_on_v find v(xdut.glb) at=990n
-meas tran det_en_v find v(xdut.det_en) at=740n
+meas tran lb_gate_off_v find v(xdut.glb) at=734n
+meas tran lb_gate_on_v find v(xdut.glb) at=951n
+meas tran det_en_v find v(xdut.det_en) at=734n
 * the logic's reset and test-state sequences as the switch sees them
 meas tran det_en_reset_v find v(xdut.det_en) at=30n
-meas tran txsh_test_max_v max v(xdut.gtxsh) from=720n to=1000n
+meas tran txsh_test_max_v max v(xdut.gtxsh) from=720n to=951n
 wrdata loopback.txt v(rx) v(ant_src) v(det)
 .endc
 .end

@@ -14,8 +14,8 @@ SCALE_FILE = Path(__file__).with_name("detector_scale.txt")
 
 # the loopback deck's timeline, in seconds
 GAIN_WINDOW = (140e-9, 160e-9)
-OFF_WINDOW = (720e-9, 740e-9)
-ON_WINDOW = (980e-9, 1000e-9)
+OFF_WINDOW = (729e-9, 734e-9)
+ON_WINDOW = (946e-9, 951e-9)
 
 
 def window(time, wave, span):

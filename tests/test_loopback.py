@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -54,3 +57,26 @@ def test_window_without_samples_fails():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(BenchDataError):
         loopback.mean_level(time, time, loopback.ON_WINDOW)
+
+
+def deck_time(text):
+    return float(text.rstrip("n")) * 1e-9
+
+
+def test_reads_fit_the_deck_timeline():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "loopback.sp").read_text()
+    line = re.search(r"^\.param ant_on=.*$", deck, re.M)[0]
+    params = {name: deck_time(value) for name, value in re.findall(r"(\w+)=([\d.]+n)\b", line)}
+    stop = deck_time(re.search(r"^tran \S+ (\S+)", deck, re.M)[1])
+    period = 31.25e-9
+    first_edge = 15.625e-9 + period * np.ceil((params["mode_on"] - 15.625e-9) / period)
+    test_on = first_edge + period
+
+    slack = 1e-12
+    assert params["ant_on"] + 25e-9 <= loopback.GAIN_WINDOW[0] + slack
+    assert loopback.GAIN_WINDOW[1] <= params["ant_off"] + slack
+    assert params["tx_on"] + 4.5e-9 <= loopback.OFF_WINDOW[0] + slack
+    # the logic opens Mrxsh at the first clock edge after MODE moves, so the off read ends before it
+    assert loopback.OFF_WINDOW[1] < first_edge
+    assert loopback.ON_WINDOW[0] + slack >= test_on + 180e-9
+    assert loopback.ON_WINDOW[1] <= stop + slack

@@ -172,7 +172,7 @@ largest gain at 2.45 GHz. The times are for one corner on one core of this machi
 | tank_kick | Whole chain, every code, 10 fC into the tank: decay of the ringing from the first 4 ns to 20 to 30 ns | 20 s |
 | rx_tran | Whole chain with the logic, TX to RX, then a -50 dBm tone at ANT: gain | 75 to 140 s |
 | startup | Two whole chains with the logic, one ramped from 0 V in 10 ns, 10 us and 10 ms, one forced: bias error | 90 s |
-| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 9 to 13 min |
+| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 280 to 310 s |
 | det_law | Detector and bias cell alone, tone at RX off, then two levels 3 dB apart: DET change, square law, settling, supply current | 30 s |
 | power | Whole chain with the logic in test mode with the loopback on: supply power | 20 s |
 | lna_p1db | LNA core with the bias cell from 50 ohm at RXS: input P1dB | 25 s |

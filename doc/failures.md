@@ -129,11 +129,26 @@ is 10.2 dB, and the change is 3.50 mV there in the CI run of commit 62a90ca.
 
 **Loopback bench still near 7 minutes.** Cutting the timeline from 1035 to 680 ns, and the
 time with the TX tone on from 355 to 210 ns, took the run at ff_hot only from about 7.5 to
-7.1 minutes (8.7 minutes with two runs side by side on a loaded machine). The run writes only about 16 000 time points, so the time is not in the steps
-of the RF tone. The trim search's AC sweeps and operating points, the logic-free copy of the
-chain and the logic cells are evaluated in the same circuit, and that is where the time has
-to be found. Open.
+7.1 minutes. A later profile with ngspice's `rusage` at tt and ss_cold found where the time
+went. Three quarters of it was in the TX tone, where the steps are about 17 ps and one step
+in four is rejected. The default sparse solver spent 258 s of the 648 s transient factoring
+the matrix at ss_cold, against 25 s at tt. The unpowered copy of the chain for the trim
+search was still evaluated at every step. In the search's operating points the copy alone
+took 0.65 ms an iteration against 3.5 ms for the whole circuit, so the logic with its drivers
+takes more than half of every iteration. The deck now uses KLU and runs the trim search with the copy alone and the
+transient without it, through an `.if` on a parameter that the control block clears before
+its last reset. It reads DET off 5 ns after the TX tone starts and DET on 180 ns after
+TEST_ON, so the tone runs for 227 ns instead of 290. KLU alone took the ss_cold run from 654
+to 294 s with every figure within 0.002 dB and 0.002 mV.
 
+Removing the copy took its gate load off the TUNE nets that it shared with the chain. At
+ss_cold the gain fell 0.012 dB and DET on 0.03 mV, while the tracking figure moved by less
+than 0.001 dB. Looser transient settings were tried and not kept. At trtol 4 the gain fell
+0.02 dB at tt and DET on 0.05 mV at ff_cold, trtol 16 took 0.16 dB off the gain, reltol 1e-3
+saved no iterations, and trap damping (xmu 0.49) took 0.09 dB off the gain. The loopback run
+now takes 280 to 310 s at the five corners (`signoff sim signoff/huia_front.toml loopback
+--corner CORNER --samples 0`, two runs at a time on a shared machine), so ss_cold, ss_hot and
+ff_cold remain slightly over the 5 minutes allowed a bench.
 
 **Trim search in the logic's reset state picked the wrong code.** The first rx_tran deck
 searched the code at its operating point, where reset holds ISOLATE, on the assumption that
