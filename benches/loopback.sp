@@ -1,7 +1,7 @@
 loopback: whole chain with its logic; RX gain at 2.45 GHz, then DET with the loopback off and on
 * Trapezoidal integration with a tight truncation error: gear's damping, or the steps that the
 * default error allows on a small tone, take 0.3 to 0.9 dB off the tone against AC.
-* We use KLU, because the default sparse solver spent 40 % of the ss_cold run on factoring. KLU
+* KLU, because the default sparse solver spent 40 % of the ss_cold run on factoring. KLU
 * warns of a singular matrix on the first try of some operating points, and gmin stepping then
 * reaches the same solution as the default solver.
 .include ../spice/huia_front.spice
