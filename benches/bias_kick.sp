@@ -24,11 +24,11 @@ vtune2 tune2 0 0
 ikcore 0 xbias.nb pulse(0 {kick_core} 1u 1n 1n 20n 1)
 ikicg 0 xbias.vs pulse(0 {kick_icg} 1u 1n 1n 20n 1)
 ikreplica 0 xbias.vt pulse(0 {kick_replica} 50n 1n 1n 20n 1)
-* the gyrator's replica loop, at its error node
-ikgyrator 0 xcore.xgyrator.vtail pulse(0 {kick_gyrator} 1u 1n 1n 20n 1)
+* the gyrator's replica loop, at its error node: ERR, the first stage's output
+ikgyrator 0 xcore.xgyrator.err pulse(0 {kick_gyrator} 1u 1n 1n 20n 1)
 
 .control
-save v(xbias.nb) v(xbias.vs) v(xbias.vt) v(xcore.xgyrator.vtail)
+save v(xbias.nb) v(xbias.vs) v(xbias.vt) v(xcore.xgyrator.err)
 
 alterparam kick_core = 1u
 reset
@@ -52,7 +52,7 @@ alterparam kick_replica = 0
 alterparam kick_gyrator = 1u
 reset
 tran 2n 21u
-wrdata kick_gyrator.txt v(xcore.xgyrator.vtail)
+wrdata kick_gyrator.txt v(xcore.xgyrator.err)
 alterparam kick_gyrator = 0
 .endc
 .end

@@ -74,7 +74,7 @@ set devices = ( $devices n.xdut.xcore.xgyrator.xmtb0.nsg13_lv_nmos n.xdut.xcore.
 set devices = ( $devices n.xdut.xcore.xgyrator.xmst0.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmst2.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xcore.xgyrator.xmd.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmg.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmgc.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xcore.xgyrator.xmgt.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmis.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmra.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xgyrator.xmrb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmrca.nsg13_lv_nmos n.xdut.xcore.xgyrator.xmrcb.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xgyrator.xmrb.nsg13_lv_nmos n.xdut.xcore.xgyrator.xp2.nsg13_lv_pmos n.xdut.xcore.xgyrator.xmdt.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xcore.xgyrator.xmrt.nsg13_lv_nmos n.xdut.xcore.xgyrator.xpd.nsg13_lv_pmos n.xdut.xcore.xgyrator.xpg1.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xcore.xgyrator.xpg2.nsg13_lv_pmos n.xdut.xcore.xgyrator.xpm.nsg13_lv_pmos )
 * buffer
@@ -89,7 +89,7 @@ set devices = ( $devices n.xdut.xbias.xmb.nsg13_lv_pmos n.xdut.xbias.xmla.nsg13_
 set devices = ( $devices n.xdut.xbias.xmn2.nsg13_lv_nmos n.xdut.xbias.xmpd.nsg13_lv_pmos n.xdut.xbias.xmp.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xbias.xmpi.nsg13_lv_pmos n.xdut.xbias.xmpr.nsg13_lv_pmos n.xdut.xbias.xmrc.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xbias.xmps.nsg13_lv_pmos n.xdut.xbias.xmrd.nsg13_lv_nmos n.xdut.xbias.xmrs.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xbias.xmf.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xmf.nsg13_lv_nmos n.xdut.xbias.xm9.nsg13_lv_pmos )
 foreach dev $devices
   let vds = @{$dev}[vds]
   let vdsat = @{$dev}[vdss]

@@ -6,17 +6,21 @@ S {}
 E {}
 T {bias_cgm: constant-gm core with start-up, ICG set by VDD over RV through an opamp loop, CG gate from a replica finger on its sink} 0 -620 0 0 0.25 0.25 {}
 T {constant-gm core} 40 -470 0 0 0.2 0.2 {}
-T {M3: pMOS diode of the loop} -20 -370 0 0 0.15 0.15 {}
+T {M3: pMOS diode of the loop, 24 um
+so PB leaves M2 and MT headroom} -20 -370 0 0 0.15 0.15 {}
 T {M4: mirrors M3 into M1} 340 -370 0 0 0.15 0.15 {}
 T {M2: four units, K = 4} -20 -150 0 0 0.15 0.15 {}
 T {M1: unit nMOS, long for matching} 340 -150 0 0 0.15 0.15 {}
 T {RB: 5.8 kohm, 20 uA at tt} 140 -40 0 0 0.15 0.15 {}
-T {bias outputs, 20 uA each} 480 -470 0 0 0.2 0.2 {}
-T {M5: IGYR, 20 uA} 480 -240 0 0 0.15 0.15 {}
+T {bias outputs, about 20 uA each} 480 -470 0 0 0.2 0.2 {}
+T {M5: IGYR from PV,
+16 uA, flat over
+temperature} 480 -240 0 0 0.15 0.15 {}
 T {M6: IBUF, 20 uA} 660 -240 0 0 0.15 0.15 {}
 T {M7: IDET, 20 uA} 840 -240 0 0 0.15 0.15 {}
-T {M8: IGM, 20 uA for
-gm_t and gm_c} 1020 -240 0 0 0.15 0.15 {}
+T {M8: 70 % of IGM from PB,
+M9 30 % from PV, so the feed
+drops less at ff_hot} 1020 -240 0 0 0.15 0.15 {}
 T {start-up} 1160 -470 0 0 0.2 0.2 {}
 T {MS1: injects PB to NB while S is high} 1150 -50 0 0 0.15 0.15 {}
 T {CS: 0.1 pF, lifts S with a fast supply ramp} 1300 -130 0 0 0.15 0.15 {}
@@ -30,16 +34,18 @@ with a fast supply ramp} 1600 210 0 0 0.15 0.15 {}
 T {ICG loop: VS = VR, ICG = 0.19 VDD / RV} 1960 -470 0 0 0.2 0.2 {}
 T {RD1: 85 kohm, VR = 0.19 VDD} 2020 -420 0 0 0.15 0.15 {}
 T {RD2: 20 kohm} 1900 390 0 0 0.15 0.15 {}
-T {MT: 10 uA tail} 2260 -470 0 0 0.15 0.15 {}
+T {MT: 10 uA tail,
+12 um for headroom} 2260 -445 0 0 0.15 0.15 {}
 T {MA: input pair, pMOS for
 a common mode near 0.23 V} 2150 -90 0 0 0.15 0.15 {}
 T {MB: senses VS} 2400 -130 0 0 0.15 0.15 {}
 T {MLA: mirror load, long
-for gain and low offset} 2010 170 0 0 0.15 0.15 {}
+for gain, low offset,
+4 um so MA saturates} 2010 170 0 0 0.15 0.15 {}
 T {MLB: mirror load output} 2200 170 0 0 0.15 0.15 {}
 T {CC: 0.5 pF dominant pole,
 holds the loop off at power-up} 2180 240 0 0 0.15 0.15 {}
-T {MN2: second stage} 2600 40 0 0 0.15 0.15 {}
+T {MN2: second stage, MLA's density} 2600 40 0 0 0.15 0.15 {}
 T {MPD: diode of the ICG mirrors} 2420 -370 0 0 0.15 0.15 {}
 T {MP: loop copy into RV} 2760 -370 0 0 0.15 0.15 {}
 T {RV: 6.1 kohm, ICG = 0.19 VDD / RV, 37 uA} 2760 400 0 0 0.15 0.15 {}
@@ -64,7 +70,8 @@ N 320 -500 520 -500 {lab=VDD}
 N 520 -500 700 -500 {lab=VDD}
 N 700 -500 880 -500 {lab=VDD}
 N 880 -500 1060 -500 {lab=VDD}
-N 1060 -500 1560 -500 {lab=VDD}
+N 1060 -500 1180 -500 {lab=VDD}
+N 1180 -500 1560 -500 {lab=VDD}
 N 1560 -500 1780 -500 {lab=VDD}
 N 1780 -500 2000 -500 {lab=VDD}
 N 2000 -500 2240 -500 {lab=VDD}
@@ -115,7 +122,7 @@ N 520 -500 520 -450 {lab=VDD}
 N 520 -450 520 -420 {lab=VDD}
 N 520 -390 520 -360 {lab=IGYR}
 N 520 -360 560 -360 {lab=IGYR}
-N 480 -420 480 -320 {lab=PB}
+N 440 -420 480 -420 {lab=PV}
 N 700 -500 700 -450 {lab=VDD}
 N 700 -450 700 -420 {lab=VDD}
 N 700 -390 700 -360 {lab=IBUF}
@@ -130,6 +137,11 @@ N 1060 -500 1060 -450 {lab=VDD}
 N 1060 -450 1060 -420 {lab=VDD}
 N 1060 -390 1060 -360 {lab=IGM}
 N 1060 -360 1100 -360 {lab=IGM}
+N 1100 -360 1180 -360 {lab=IGM}
+N 1180 -390 1180 -360 {lab=IGM}
+N 1180 -500 1180 -450 {lab=VDD}
+N 1180 -450 1180 -420 {lab=VDD}
+N 1120 -420 1140 -420 {lab=PV}
 N 1020 -420 1020 -320 {lab=PB}
 N 1240 -320 1240 -180 {lab=PB}
 N 320 -260 1140 -260 {lab=NB}
@@ -154,8 +166,7 @@ N 1560 0 1560 70 {lab=S}
 N 1780 -500 1780 -450 {lab=VDD}
 N 1780 -450 1780 -420 {lab=VDD}
 N 1740 -420 1740 -320 {lab=PB}
-N 200 -320 480 -320 {lab=PB}
-N 480 -320 660 -320 {lab=PB}
+N 200 -320 660 -320 {lab=PB}
 N 660 -320 840 -320 {lab=PB}
 N 840 -320 1020 -320 {lab=PB}
 N 1020 -320 1240 -320 {lab=PB}
@@ -263,35 +274,36 @@ N 3440 30 3440 170 {lab=SR1}
 N 3440 230 3440 500 {lab=VSS}
 C {iopin.sym} 0 -500 0 1 {name=p6 lab=VDD}
 C {iopin.sym} 0 500 0 1 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -420 0 1 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -420 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -420 0 1 {name=M3 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -420 0 0 {name=M4 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -200 0 1 {name=M2 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 120 -110 0 0 {name=RB w=0.5e-6 l=10.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -420 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -420 0 0 {name=M5 l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 560 -360 0 0 {name=p3 lab=IGYR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 0 {name=M6 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 740 -360 0 0 {name=p4 lab=IBUF}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -420 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -420 0 0 {name=M7 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 920 -360 0 0 {name=p5 lab=IDET}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -420 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -420 0 0 {name=M8 l=1u w=16.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 1100 -360 0 0 {name=p2 lab=IGM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -420 0 0 {name=M9 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -150 0 1 {name=MS1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1360 -220 0 0 {name=CS model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -200 0 1 {name=MSP l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 100 0 0 {name=MSN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -420 0 0 {name=MQ l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -420 0 0 {name=MQ l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 100 0 0 {name=MQN l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1880 100 0 0 {name=CQ model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=RD1 w=0.5e-6 l=165.54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2000 320 0 0 {name=RD2 w=0.5e-6 l=38.57e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -380 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -380 0 0 {name=MT l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -150 0 0 {name=MA l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -150 0 1 {name=MB l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 100 0 1 {name=MLA l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 100 0 0 {name=MLB l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 100 0 1 {name=MLA l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 100 0 0 {name=MLB l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2440 60 0 0 {name=CC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 0 0 0 {name=MN2 l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 0 0 0 {name=MN2 l=4u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -420 0 1 {name=MPD l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -420 0 0 {name=MP l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2740 300 0 0 {name=RV w=0.5e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -323,3 +335,5 @@ C {lab_pin.sym} 3160 -150 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 3160 0 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 3260 -80 0 0 {name=l15 lab=VT}
 C {lab_pin.sym} 3440 0 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 440 -420 0 0 {name=l17 lab=PV}
+C {lab_pin.sym} 1120 -420 0 0 {name=l18 lab=PV}

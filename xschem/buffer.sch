@@ -52,10 +52,10 @@ C {opin.sym} 680 40 0 0 {name=p1 lab=RX}
 C {ipin.sym} 520 100 0 1 {name=p2 lab=IBUF}
 C {sg13g2_pr/cap_cmim.sym} 0 -60 0 0 {name=CB model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 T {CB: 3.8 pF, passes 98 % of the tank swing} -140 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=RBT w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RBT: 20 kohm, with RBB puts the gate near 1 V} 110 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=RBB w=0.5e-6 l=173e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RBB: 90 kohm, light load on the tank} 110 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=RBT w=0.5e-6 l=31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RBT: 16 kohm, with RBB puts the gate at 0.89 VDD, so MS keeps 50 mV at 1.08 V} 110 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=RBB w=0.5e-6 l=260e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RBB: 137 kohm, light load on the tank} 110 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 40 150 0 0 {name=CWBG model=cparasitic C=5f spiceprefix=X}
 T {CWBG: gate wire} -60 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -60 0 0 {name=MF l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}

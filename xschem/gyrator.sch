@@ -6,7 +6,7 @@ S {}
 E {}
 T {Written by scripts/draw_gyrator.py. Gyrator active inductor: L = C2/(gm1 gm2) on TANK, gm1 and the gm2 tail trimmed by TUNE[2:0]; the replica loop sets the tails.} -100 -560 0 0 0.3 0.3 {}
 T {Common-mode reference} -60 -470 0 0 0.2 0.2 {}
-T {Replica amplifier: MRA sees 28 mV more than MRB} 340 -470 0 0 0.2 0.2 {}
+T {Replica amplifier, two stages: MRA sees 28 mV more than MRB} 340 -470 0 0 0.2 0.2 {}
 T {Cascode bias} 1010 -470 0 0 0.2 0.2 {}
 T {gm1: TANK to X, bits 0 to 2} 1690 -470 0 0 0.2 0.2 {}
 T {gm2 pair: X back to TANK, tail bits 0 to 2} 2840 -470 0 0 0.2 0.2 {}
@@ -16,55 +16,63 @@ C {ipin.sym} -100 300 0 0 {name=p1 lab=TUNE0}
 C {ipin.sym} -100 340 0 0 {name=p2 lab=TUNE1}
 C {ipin.sym} -100 380 0 0 {name=p3 lab=TUNE2}
 C {ipin.sym} 0 -200 0 0 {name=p4 lab=IGYR}
+C {sg13g2_pr/cap_cmim.sym} -40 -140 0 0 {name=CVCM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {CVCM: 0.6 pF, quiet pair gates} -90 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 100 -150 0 0 {name=RDV w=1e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RDV: 28 mV test step, large against the pair's offset at ss_hot} -60 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 0 0 0 {name=MD w=1u l=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MD: takes IGYR, sets the pair common mode} -60 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -10 0 0 {name=CVCM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {CVCM: 0.6 pF, quiet pair gates} 160 100 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -60 0 1 {name=l1 lab=VCM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 1 {name=PD w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PD: mirror diode of the replica amplifier, long for low CLM} 340 -370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=PM w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PM: mirror output into VTAIL} 800 -350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 1 {name=MRCB w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MRCB: equal drain voltage on both halves} 340 -190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -150 0 0 {name=MRCA w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MRCA: as MRCB} 800 -140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 530 -150 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} 790 -150 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 660 -110 0 0 {name=l4 lab=CASG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -80 0 0 {name=MIS w=1u l=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MIS: half of IGYR, the current gm x 28 mV must match} 240 130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 0 {name=MRB w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MRB: replica of one gm unit} 340 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 1 {name=MRA w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MRA: replica unit, gate 28 mV above MRB} 800 40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 590 0 0 1 {name=l5 lab=VSS}
-C {lab_pin.sym} 730 0 0 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 830 0 0 1 {name=l7 lab=IGYR}
+T {RDV: 28 mV test step, large against the pair's offset at ss_hot} 130 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 0 0 0 {name=MD w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MD: at the pair's length, so IGYR tracks the pair's threshold} -90 60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 160 -60 0 1 {name=l1 lab=VLO}
+C {lab_pin.sym} 130 0 0 1 {name=l2 lab=VSS}
+C {sg13g2_pr/rppd.sym} 100 120 0 0 {name=RMD w=0.5e-6 l=30.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RMD: 15 kohm, lifts IGYR so the tails keep 0.25 V at every corner} -90 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -300 0 1 {name=PD w=24u l=1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PD: mirror diode, wide so RMIR sits 0.5 V up for the pair} 300 -370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=PM w=24u l=1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PM: mirror output into ERR} 640 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 0 {name=MRA w=4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRA: replica pair at the gm2 pair's density, gate 28 mV above MRB} 290 100 0 0 0.15 0.15 {}
+C {lab_pin.sym} 490 0 0 0 {name=l3 lab=IGYR}
+C {lab_pin.sym} 590 0 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 1 {name=MRB w=4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRB: replica pair, drain held at RMIR by the second stage} 640 60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 730 0 0 0 {name=l5 lab=VSS}
+C {lab_pin.sym} 830 0 0 1 {name=l6 lab=VLO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -130 0 0 {name=MIS w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MIS: half of IGYR over 2 x RMD, the current gm x 28 mV must match} 640 -150 0 0 0.15 0.15 {}
+C {lab_pin.sym} 790 -130 0 0 {name=l7 lab=VLO}
+C {lab_pin.sym} 870 -130 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/rppd.sym} 840 -40 0 0 {name=RMS w=0.5e-6 l=61.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RMS: 2 x RMD} 870 -35 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 10 0 1 {name=l9 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 150 0 1 {name=MRT w=4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MRT: replica tail, master of every tail} 720 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 -180 0 0 {name=CTAIL model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {CTAIL: 0.6 pF dominant pole of the replica loop} 920 -290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1000 -270 0 0 {name=l8 lab=VTAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -100 0 0 {name=MGT w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MGT: half a replica tail} 1110 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -300 0 1 {name=PG1 w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PG1: turns the tail copy around} 1010 -370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 0 {name=PG2 w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PG2: feeds the gm1 reference} 1320 -350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1280 -180 0 0 {name=RCS w=1e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RCS: 10 kohm, cascode gate above G1REF} 1300 -200 0 0 0.15 0.15 {}
+T {MRT: replica tail, sets the tails' current for gm2's f0} 440 210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=P2 w=26u l=1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {P2: second stage, PD's density so ERR settles at RMIR} 940 -370 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 840 -360 0 0 {name=CERR model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {CERR: 0.3 pF dominant pole of the replica loop} 640 -440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 840 -300 0 0 {name=l10 lab=ERR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MDT w=5u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MDT: tail diode, master of every tail} 940 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 980 -180 0 0 {name=CTAIL model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {CTAIL: 0.6 pF, keeps the tails' gate quiet at RF} 1000 -140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1040 -270 0 0 {name=l11 lab=VTAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -100 0 0 {name=MGT w=3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MGT: tail copy, sets gm1's current} 1110 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -300 0 1 {name=PG1 w=64u l=0.5u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PG1: turns the tail copy around, wide for a low Vdsat} 1010 -435 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 0 {name=PG2 w=64u l=0.5u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PG2: feeds the gm1 reference, 0.15 V under VDD at ss_cold} 1320 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1280 -180 0 0 {name=RCS w=1e-6 l=29e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RCS: 7.3 kohm, cascode gate above G1REF, M1 and MG keep Vdsat + 50 mV} 1300 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 -190 0 0 {name=CCAS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {CCAS: 0.6 pF cascode gate decoupling} 1480 -290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -80 0 0 {name=MGC w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MGC: holds MG at gm1's drain voltage} 1080 120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1200 -240 0 0 {name=l9 lab=CASG}
-C {lab_pin.sym} 1310 -80 0 1 {name=l10 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -80 0 0 {name=MGC w=3u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MGC: holds MG at gm1's drain voltage, own p-well as MCAS} 1080 120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 -240 0 0 {name=l12 lab=CASG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 30 0 1 {name=MG w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MG: gm1 unit at the replica density} 1300 90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 30 0 1 {name=l11 lab=G1REF}
+C {lab_pin.sym} 1420 30 0 1 {name=l13 lab=G1REF}
 C {iopin.sym} 1700 -140 0 1 {name=p0 lab=TANK}
 C {sg13g2_pr/cap_cmim.sym} 1800 -110 0 0 {name=CC1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 T {CC1: 0.5 pF from the tank to gm1} 1690 -210 0 0 0.15 0.15 {}
@@ -74,87 +82,88 @@ C {sg13g2_pr/rppd.sym} 2020 -340 0 0 {name=RSX w=4e-6 l=3e-6 model=rppd body=VSS
 T {RSX: degenerates MPX, which quiets X} 1830 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -260 0 1 {name=MPX w=48u l=0.3u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPX: X load, a current source at RF} 1830 -300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=MCAS w=20u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MCAS: keeps gm1's output conductance off X} 1830 -100 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2050 -150 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=MCAS w=32u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MCAS: keeps gm1's output conductance off X; own p-well, no body effect} 1830 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2140 -340 0 0 {name=CPX model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {CPX: 0.6 pF, holds the load gate at RF} 2170 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2140 -230 0 0 {name=RPX w=0.5e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RPX: 40 kohm, MPX a diode at DC only} 2170 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2280 -230 0 0 {name=RPB w=0.5e-6 l=320e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RPB: 160 kohm, with RPX holds X 1.25 x the load gate, 60 mV more for MCAS} 2310 -300 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2310 -200 0 1 {name=l13 lab=VSS}
+C {sg13g2_pr/rppd.sym} 2280 -230 0 0 {name=RPB w=0.5e-6 l=130e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RPB: 65 kohm, with RPX holds X 1.6 x the load gate, between MPX's and MCAS's needs} 2310 -300 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2310 -200 0 1 {name=l14 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M1 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1: gm1, always-on part, large so X noise is small on the tank} 1830 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=M1B0 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1B0: gm1 bit 0, small: X has no headroom for more} 2250 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 120 0 0 {name=MS10 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MS10: bit 0 switch} 2260 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2250 0 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 2150 120 0 0 {name=l15 lab=TUNE0}
+C {lab_pin.sym} 2250 0 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 2150 120 0 0 {name=l16 lab=TUNE0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M1B1 w=4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1B1: gm1 bit 1} 2450 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 120 0 0 {name=MS11 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MS11: bit 1 switch} 2460 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2450 0 0 1 {name=l16 lab=VSS}
-C {lab_pin.sym} 2350 120 0 0 {name=l17 lab=TUNE1}
+C {lab_pin.sym} 2450 0 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 2350 120 0 0 {name=l18 lab=TUNE1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=M1B2 w=6u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1B2: gm1 bit 2} 2650 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 120 0 0 {name=MS12 w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MS12: bit 2 switch} 2660 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2650 0 0 1 {name=l18 lab=VSS}
-C {lab_pin.sym} 2550 120 0 0 {name=l19 lab=TUNE2}
-C {sg13g2_pr/cap_cmim.sym} 2760 -90 0 0 {name=CX model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2650 0 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 2550 120 0 0 {name=l20 lab=TUNE2}
+C {sg13g2_pr/cap_cmim.sym} 2760 -90 0 0 {name=CX model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
 T {CX: adds to C2, centres the codes in the chain} 2700 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2880 -110 0 0 {name=CCX model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 T {CCX: 0.34 pF, X to the pair} 2820 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2880 30 0 0 {name=RGA w=0.5e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RGA: 40 kohm pair gate bias} 2900 60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2880 90 0 1 {name=l20 lab=VCM}
+C {lab_pin.sym} 2880 90 0 1 {name=l21 lab=IGYR}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -40 0 0 {name=MA w=30u l=0.13u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MA: gm2 pair, wide so TS keeps the tails saturated at code 7} 3040 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3240 -40 0 1 {name=MB w=30u l=0.13u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MB: gm2 pair, returns current to the tank} 3300 -100 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3050 -40 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} 3190 -40 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 3290 -40 0 1 {name=l23 lab=VCM}
-C {lab_pin.sym} 3220 -140 0 0 {name=l24 lab=TANK}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 100 0 0 {name=MT w=6u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MT: tail, always-on part, sets code 0} 3000 330 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3040 160 0 0 {name=l25 lab=VTAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 100 0 0 {name=MTB0 w=6u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3050 -40 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 3190 -40 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 3290 -40 0 1 {name=l24 lab=IGYR}
+C {lab_pin.sym} 3220 -140 0 0 {name=l25 lab=TANK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 100 0 0 {name=MT w=15u l=0.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MT: tail, always-on part, sets code 0; tails 2.5 x wide for a low Vdsat} 3000 330 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3040 160 0 0 {name=l26 lab=VTAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 100 0 0 {name=MTB0 w=15u l=0.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MTB0: tail bit 0} 3350 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 220 0 0 {name=MST0 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 220 0 0 {name=MST0 w=15u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MST0: tail bit 0 switch} 3360 290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3350 100 0 1 {name=l26 lab=VSS}
-C {lab_pin.sym} 3250 220 0 0 {name=l27 lab=TUNE0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 100 0 0 {name=MTB1 w=10u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3350 100 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 3250 220 0 0 {name=l28 lab=TUNE0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 100 0 0 {name=MTB1 w=25u l=0.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MTB1: tail bit 1} 3550 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 220 0 0 {name=MST1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 220 0 0 {name=MST1 w=25u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MST1: tail bit 1 switch} 3560 290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3550 100 0 1 {name=l28 lab=VSS}
-C {lab_pin.sym} 3450 220 0 0 {name=l29 lab=TUNE1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 100 0 0 {name=MTB2 w=48u l=0.5u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3550 100 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 3450 220 0 0 {name=l30 lab=TUNE1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 100 0 0 {name=MTB2 w=120u l=0.5u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MTB2: tail bit 2, large so code 7 passes 2.5 GHz at ss_hot} 3750 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 220 0 0 {name=MST2 w=48u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 220 0 0 {name=MST2 w=120u l=0.13u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MST2: tail bit 2 switch} 3760 290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3750 100 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 3650 220 0 0 {name=l31 lab=TUNE2}
+C {lab_pin.sym} 3750 100 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 3650 220 0 0 {name=l32 lab=TUNE2}
 N -100 -400 560 -400 {lab=VDD}
 N 560 -400 760 -400 {lab=VDD}
-N 760 -400 1100 -400 {lab=VDD}
+N 760 -400 840 -400 {lab=VDD}
+N 840 -400 920 -400 {lab=VDD}
+N 920 -400 1100 -400 {lab=VDD}
 N 1100 -400 1280 -400 {lab=VDD}
 N 1280 -400 1990 -400 {lab=VDD}
 N 1990 -400 2020 -400 {lab=VDD}
 N 2020 -400 2140 -400 {lab=VDD}
 N 2140 -400 3020 -400 {lab=VDD}
 N 3020 -400 3800 -400 {lab=VDD}
-N -100 500 100 500 {lab=VSS}
-N 100 500 200 500 {lab=VSS}
-N 200 500 420 500 {lab=VSS}
-N 420 500 660 500 {lab=VSS}
-N 660 500 960 500 {lab=VSS}
-N 960 500 1100 500 {lab=VSS}
+N -100 500 -40 500 {lab=VSS}
+N -40 500 100 500 {lab=VSS}
+N 100 500 660 500 {lab=VSS}
+N 660 500 920 500 {lab=VSS}
+N 920 500 980 500 {lab=VSS}
+N 980 500 1100 500 {lab=VSS}
 N 1100 500 1280 500 {lab=VSS}
 N 1280 500 1460 500 {lab=VSS}
 N 1460 500 2020 500 {lab=VSS}
@@ -167,20 +176,19 @@ N 3120 500 3320 500 {lab=VSS}
 N 3320 500 3520 500 {lab=VSS}
 N 3520 500 3720 500 {lab=VSS}
 N 3720 500 3800 500 {lab=VSS}
+N -40 -200 0 -200 {lab=IGYR}
+N -40 -200 -40 -170 {lab=IGYR}
+N -40 -110 -40 500 {lab=VSS}
 N 0 -200 100 -200 {lab=IGYR}
 N 100 -200 100 -180 {lab=IGYR}
-N 100 -120 100 -60 {lab=VCM}
-N 100 -60 100 -30 {lab=VCM}
-N 60 -60 60 0 {lab=VCM}
-N 60 -60 100 -60 {lab=VCM}
+N 100 -120 100 -60 {lab=VLO}
+N 100 -60 100 -30 {lab=VLO}
+N 60 -60 60 0 {lab=VLO}
+N 60 -60 100 -60 {lab=VLO}
+N 100 -60 160 -60 {lab=VLO}
 N 100 0 130 0 {lab=VSS}
-N 130 0 130 30 {lab=VSS}
-N 100 30 130 30 {lab=VSS}
-N 100 30 100 500 {lab=VSS}
-N 200 -60 200 -40 {lab=VCM}
-N 100 -60 200 -60 {lab=VCM}
-N 200 -60 320 -60 {lab=VCM}
-N 200 20 200 500 {lab=VSS}
+N 100 30 100 90 {lab=VSD}
+N 100 150 100 500 {lab=VSS}
 N 560 -400 560 -330 {lab=VDD}
 N 760 -400 760 -330 {lab=VDD}
 N 530 -300 560 -300 {lab=VDD}
@@ -193,30 +201,17 @@ N 600 -300 720 -300 {lab=RMIR}
 N 600 -300 600 -250 {lab=RMIR}
 N 560 -250 600 -250 {lab=RMIR}
 N 560 -270 560 -250 {lab=RMIR}
-N 560 -250 560 -220 {lab=RMIR}
-N 560 -220 560 -180 {lab=RMIR}
-N 530 -150 560 -150 {lab=VSS}
-N 760 -150 790 -150 {lab=VSS}
-N 600 -150 660 -150 {lab=CASG}
-N 660 -150 720 -150 {lab=CASG}
-N 660 -150 660 -110 {lab=CASG}
-N 420 -220 420 -110 {lab=RMIR}
-N 420 -220 560 -220 {lab=RMIR}
-N 320 -80 380 -80 {lab=VCM}
-N 320 -80 320 -60 {lab=VCM}
-N 420 -80 450 -80 {lab=VSS}
-N 450 -80 450 -50 {lab=VSS}
-N 420 -50 450 -50 {lab=VSS}
-N 420 -50 420 500 {lab=VSS}
-N 560 -120 560 -30 {lab=DRB}
-N 760 -120 760 -30 {lab=DRA}
-N 490 0 520 0 {lab=VCM}
-N 490 0 490 40 {lab=VCM}
-N 320 40 490 40 {lab=VCM}
-N 320 -60 320 40 {lab=VCM}
+N 560 -250 560 -30 {lab=RMIR}
+N 490 0 520 0 {lab=IGYR}
 N 560 0 590 0 {lab=VSS}
+N 760 -270 760 -200 {lab=ERR}
+N 760 -200 760 -30 {lab=ERR}
 N 730 0 760 0 {lab=VSS}
-N 800 0 830 0 {lab=IGYR}
+N 800 0 830 0 {lab=VLO}
+N 790 -130 800 -130 {lab=VLO}
+N 840 -130 870 -130 {lab=VSS}
+N 840 -100 840 -70 {lab=VSI}
+N 840 -10 840 10 {lab=VSS}
 N 560 30 560 80 {lab=RTAIL}
 N 560 80 660 80 {lab=RTAIL}
 N 660 80 760 80 {lab=RTAIL}
@@ -226,18 +221,34 @@ N 630 150 660 150 {lab=VSS}
 N 630 150 630 180 {lab=VSS}
 N 630 180 660 180 {lab=VSS}
 N 660 180 660 500 {lab=VSS}
-N 760 -270 760 -230 {lab=VTAIL}
-N 760 -230 760 -180 {lab=VTAIL}
-N 760 -230 900 -230 {lab=VTAIL}
-N 900 -230 960 -230 {lab=VTAIL}
-N 960 -230 960 -210 {lab=VTAIL}
-N 700 150 900 150 {lab=VTAIL}
-N 900 -230 900 150 {lab=VTAIL}
-N 1000 -270 1000 -230 {lab=VTAIL}
-N 960 -150 960 500 {lab=VSS}
-N 960 -230 1000 -230 {lab=VTAIL}
-N 1000 -230 1000 -100 {lab=VTAIL}
-N 1000 -100 1060 -100 {lab=VTAIL}
+N 920 -400 920 -330 {lab=VDD}
+N 920 -300 950 -300 {lab=VDD}
+N 950 -330 950 -300 {lab=VDD}
+N 920 -330 950 -330 {lab=VDD}
+N 840 -400 840 -390 {lab=VDD}
+N 840 -300 880 -300 {lab=ERR}
+N 840 -300 840 -200 {lab=ERR}
+N 760 -200 840 -200 {lab=ERR}
+N 840 -330 840 -300 {lab=ERR}
+N 840 -200 840 -160 {lab=ERR}
+N 920 -270 920 -230 {lab=VTAIL}
+N 920 -230 920 -150 {lab=VTAIL}
+N 920 -150 920 -130 {lab=VTAIL}
+N 880 -150 880 -100 {lab=VTAIL}
+N 880 -150 920 -150 {lab=VTAIL}
+N 700 150 880 150 {lab=VTAIL}
+N 880 -100 880 150 {lab=VTAIL}
+N 920 -100 950 -100 {lab=VSS}
+N 950 -100 950 -70 {lab=VSS}
+N 920 -70 950 -70 {lab=VSS}
+N 920 -70 920 500 {lab=VSS}
+N 920 -230 980 -230 {lab=VTAIL}
+N 980 -230 980 -210 {lab=VTAIL}
+N 980 -230 1040 -230 {lab=VTAIL}
+N 1040 -270 1040 -230 {lab=VTAIL}
+N 980 -150 980 500 {lab=VSS}
+N 1040 -230 1040 -100 {lab=VTAIL}
+N 1040 -100 1060 -100 {lab=VTAIL}
 N 1100 -400 1100 -330 {lab=VDD}
 N 1280 -400 1280 -330 {lab=VDD}
 N 1070 -300 1100 -300 {lab=VDD}
@@ -264,7 +275,9 @@ N 1460 -160 1460 500 {lab=VSS}
 N 1200 -80 1240 -80 {lab=CASG}
 N 1200 -240 1200 -80 {lab=CASG}
 N 1200 -240 1280 -240 {lab=CASG}
-N 1280 -80 1310 -80 {lab=VSS}
+N 1280 -80 1310 -80 {lab=DG}
+N 1310 -80 1310 -50 {lab=DG}
+N 1280 -50 1310 -50 {lab=DG}
 N 1280 -150 1280 -130 {lab=G1REF}
 N 1280 -130 1280 -110 {lab=G1REF}
 N 1280 -130 1380 -130 {lab=G1REF}
@@ -290,7 +303,9 @@ N 2020 -230 2020 -200 {lab=X}
 N 2020 -200 2020 -180 {lab=X}
 N 1950 -150 1980 -150 {lab=CASG}
 N 1950 -240 1950 -150 {lab=CASG}
-N 2020 -150 2050 -150 {lab=VSS}
+N 2020 -150 2050 -150 {lab=D1}
+N 2050 -150 2050 -120 {lab=D1}
+N 2020 -120 2050 -120 {lab=D1}
 N 2140 -400 2140 -370 {lab=VDD}
 N 2140 -310 2140 -260 {lab=PX}
 N 2060 -260 2140 -260 {lab=PX}
@@ -345,12 +360,12 @@ N 2760 -140 2760 -120 {lab=X}
 N 2760 -60 2760 500 {lab=VSS}
 N 2880 -80 2880 -40 {lab=GA}
 N 2880 -40 2880 0 {lab=GA}
-N 2880 60 2880 90 {lab=VCM}
+N 2880 60 2880 90 {lab=IGYR}
 N 2880 -40 2980 -40 {lab=GA}
 N 3020 -400 3020 -70 {lab=VDD}
 N 3020 -40 3050 -40 {lab=VSS}
 N 3190 -40 3220 -40 {lab=VSS}
-N 3260 -40 3290 -40 {lab=VCM}
+N 3260 -40 3290 -40 {lab=IGYR}
 N 3220 -140 3220 -70 {lab=TANK}
 N 3020 -10 3020 30 {lab=TS}
 N 3020 30 3120 30 {lab=TS}

@@ -48,6 +48,11 @@ noise factor and the gyrator about 2.5. The plan's gyrator term, 4γ·Rs·(gm2 +
 leaves out the X-node load device, the largest gyrator source. This needs a change of
 architecture, and the row stays in `signoff/pending`.
 
+**Follower sink at the edge at 1.08 V.** With the gate divider at 0.82·VDD, RX sat at 0.26 V
+at ss_hot and MS had only 14 mV over its Vdsat (50 mV at ff_hot). RBT and RBB now put the
+gate at 0.89·VDD with about the same parallel resistance, which gives MS 53 mV at ss_hot and
+82 mV at ff_hot (`signoff sim signoff/huia_front.toml rx_ac --corner ss_hot,ss_cold,ff_hot --samples 0`).
+
 ## Bias cell
 
 **Replica amplifier latched to a rail.** Its inputs were swapped, which made the loop
@@ -70,6 +75,26 @@ planted fault is a start-up device that clamps NB instead of feeding it.
 resistor, while the CG stage was built with 80 fingers and 190 ohm, so the tank's DC level sat
 low at ss_cold. RV and RR are now 80 × 190 ohm and VR is 0.19·VDD, which sets the CG current to
 about 1.2 mA at tt.
+
+**Bias outputs out of headroom at 1.08 V.** The PB mirror's devices were 4 um long-channel
+pMOS with a Vdsat of 0.36 V at ss_hot. M2 sat 29 mV (ss_hot) and 35 mV (ff_hot) into triode
+and held the core current under its constant-gm value, MT was 71 mV into triode, and M5 had
+0.16 V across it with the IGYR node at 0.92 V, so the gyrator got 14.6 uA at ss_hot instead
+of about 20 uA. MA was 20 mV from triode at ff_hot. The PB mirror is now 24 um (MT 12 um and
+MQ 6 um, at the old ratios), and MLA, MLB and MN2 are twice as wide, so M2, MT and MA keep
+0.06 to 0.35 V over Vdsat at 1.08 V (`signoff sim signoff/huia_front.toml rx_ac --corner
+ss_hot,ss_cold,ff_hot --samples 0`). Once M2 is saturated the core current reaches its
+constant-gm value at the hot corners (25.3 uA at ss_hot and 35.6 uA at ff_hot, against
+21.2 uA at tt), and through IGM that dropped the tank to 0.44 V at ff_hot, which put the gm2
+pair's MB into triode there with 1 uA (a scratch copy of the rx_ac deck with the cells
+edited). Two outputs now draw on PV, the ICG mirror, whose current holds over temperature
+and follows the rppd: M5 takes all of IGYR from PV (50 to 139 mV over Vdsat at 1.08 V), and
+M9 takes 30 % of IGM next to M8.
+With half of IGM from PV the tank sat 0.07 V higher at ff_hot, but the noise figure there
+rose 0.17 dB because gm_c lost current, so the share is 30 % (the noise figures are in the
+gyrator section). MPR is unchanged. It feeds the replica CG finger, whose gate sits at
+0.98 V at ss_hot, and no current source from VDD has room under that, so it stays 91 mV
+into triode at ss_hot and 34 and 44 mV at ss_cold and ff_hot.
 
 ## Detector
 
@@ -341,3 +366,58 @@ swept over 1, 2.5, 3, 4, 5, 6 and 8 um square with rx_ac at the five corners, br
 ff_cold) and 139 MHz at 3 um (at ss_cold, with 196 MHz at ff_cold), so 3 um leaves the
 fast corner, where the codes are steepest, more room (`signoff sim signoff/huia_front.toml rx_ac --corner
 tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`). CX is 3 um square.
+
+**Replica loop, gm1 stack and tails out of headroom at 1.08 V.** In the run of `signoff sim
+signoff/huia_front.toml rx_ac --corner ss_hot,ss_cold,ff_hot --samples 0`, at the picked
+code, MRA and MRB had a Vds of 0.06 V against a Vdsat of 0.23 to 0.30 V at ss_hot and
+ff_hot, MRT, MRCB, PG2 and MIS were 0.03 to 0.24 V into triode, MCAS 0.05 to 0.08 V, and the
+tails up to 0.10 V at ss_cold (0.15 V at code 7). The cascoded replica stack, PD's diode,
+MRCB, the pair and MRT, needs about 1.3 V at ss_hot, and the cascode gate CASG sat so close
+to VDD that PG2 had 0.1 to 0.2 V. The replica amplifier now has two stages and no
+cascodes. MRA sits on PD's diode, MRB and MIS on PM's output ERR, and P2, at PD's current
+density, drives the MDT diode whose gate VTAIL feeds every tail. When the loop settles ERR
+sits at RMIR, so both halves of the pair see the same drain voltage, which is what the
+cascodes were for. CERR (0.3 pF on ERR) is the dominant pole. The replica pair is 4 um per
+side, the gm2 pair's density at the middle codes, and its source sits at the tails' level.
+The IGYR port is now the pairs' common mode. MD is at the pair's length over RMD, so IGYR
+follows the pair's threshold, and IGYR·RMD comes from PV (see the bias cell), so the tails'
+common source sits at 0.28 V at the picked code at ss_hot and ss_cold and 0.30 V at ff_hot.
+RDV sits below the port, with MRB at its lower end, and MIS carries half of IGYR over 2·RMD. The tails are
+2.5 times as wide. MCAS and MGC have their own p-well with the body on the source, which
+takes about 70 mV off their gate voltage, PG1 and PG2 are 64 um, RCS is 7.3 kohm, MCAS is
+32 um, and RPB (65 kohm) holds X at 1.6 times the load gate.
+
+**Headroom first, noise second (tried, reverted in part).** The first version also had MPX at
+64 um, MCAS at 48 um and RSX at 2.5 um for more room at X. With the replica pair at a lower
+density and PG2 saturated, that lowered f0 by 10 to 20 % at every code, the picked codes moved
+up, and the noise figure rose 0.18 dB at ss_cold and at ff_hot (7.567 and 8.644 dB against
+7.389 and 8.469 dB, `signoff sim signoff/huia_front.toml rx_noise --corner ss_hot,ss_cold,ff_hot
+--samples 0`). At the same code the noise figure was within 0.03 dB of the old one, so the
+rise came from the code. MRT is now 4 um against 5 um (tails 25 % up), MPX is back at 48 um,
+RSX at 3 um, and CX is 1.2 um square. With 30 % of IGM from PV (bias cell) the noise figure
+is 8.621, 7.278, 8.526, 7.449 and 6.534 dB at ss_hot, ss_cold, ff_hot, tt and ff_cold, against
+9.306, 7.389, 8.469, 7.438 and 6.537 dB before (`signoff sim signoff/huia_front.toml rx_noise
+--corner ss_hot,ss_cold,ff_hot --samples 0`, then `--corner tt,ff_cold`).
+
+**Replica loop kick read at a diode node.** The bias_kick bench kicked VTAIL, which is now the
+MDT diode's node. The 20 ns kick held a plateau there instead of exciting the loop, and the
+decay read 8.0 dB at ff_hot and 14.3 dB at ss_hot. The bench now kicks ERR, the loop's error
+node, and the decay is 47 to 68 dB over the five corners.
+
+**Open after the headroom pass.** With the cells above, at the picked code and at code 7
+(code 7 from a scratch copy of the rx_ac deck with the code held), at ss_hot, ss_cold and
+ff_hot at 1.08 V and at tt and ff_cold, these devices keep less than 50 mV over Vdsat:
+- MCS, lna_input's shared cascode, is 72 mV into triode at ff_hot (140 mV at code 7) and
+  20 mV at ss_hot code 7, with 44 mV left at the ss_hot pick. The gm2 pair's DC current also
+  flows in the tank feed, so the tank falls with the code, to 0.40 V at ff_hot code 7, where
+  gm_t and gm_c keep 39 mV.
+- MB is 3 mV into triode at ff_hot (13 mV at code 7), and at code 7 the tails are 16
+  to 19 mV (ss_hot) and 42 to 45 mV (ff_hot) into triode, because the tank's level leaves the
+  pair and its tails about 0.45 V between them.
+- The gm1 stack is tightest at the upper codes: M1 and its bits keep 16 mV at ss_hot code 7
+  and 23 to 48 mV elsewhere at ss_hot, ss_cold and ff_hot, MCAS 44 mV at the ss_hot pick and
+  is 6 and 11 mV into triode at code 7 at ss_hot and ff_hot, and MGC keeps 30 mV at ff_hot.
+  With RPB to VSS the shift between the load gate and X follows VDD, so one ratio cannot
+  serve ff_cold at 1.32 V and ss_hot at code 7 both. A constant shift would need a current
+  sink at the load gate, which has not been tried.
+- MPR is as in the bias cell (41 mV at tt).
