@@ -26,15 +26,17 @@ crx rx 0 150f
 save v(det) i(vddd)
 tran 10p 450n 0 20p
 meas tran det_off avg v(det) from=30n to=50n
-meas tran det_80 avg v(det) from=78.776n to=81.224n
 meas tran det_on1 avg v(det) from=230n to=250n
 meas tran det_on2 avg v(det) from=430n to=450n
 meas tran idd avg i(vddd) from=30n to=50n
 let ddet_mv = 1000*(det_on1 - det_off)
 let ddet_3db_mv = 1000*(det_on2 - det_off)
 let law_db = 10*log10(ddet_3db_mv/ddet_mv)
-* time constant from one point, 30 ns after the tone starts
-let tau_ns = -30/ln((det_on1 - det_80)/(det_on1 - det_off))
+* settling: the time from the tone's start until DET has made 63 % of its change (the time
+* constant of a single pole); a one-point log fails where DET settles within the window
+let det_63 = det_off + 0.632*(det_on1 - det_off)
+meas tran t_63 when v(det)=$&det_63 rise=1 from=50n
+let tau_ns = 1e9*(t_63 - 50n)
 let idd_ua = -1e6*idd
 echo "ddet_mv = $&ddet_mv"
 echo "ddet_3db_mv = $&ddet_3db_mv"

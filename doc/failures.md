@@ -160,6 +160,14 @@ What is left to build: a readout that is linear in its tail current (cascoded ou
 or a resistive differential load), a PTAT core that follows T/R within about 2 %, and a flat
 I_flat (the ICG path carries VDD, which alone costs ±0.4 dB over the supply range).
 
+**det_law's settling figure failed at ff_hot.** After the headroom pass the bias cell's
+current reaches its intended value at the hot corners, and at ff_hot DET had settled within
+the 30 ns after the tone's start at which the bench took its one point: the point sat 2 uV
+above the settled level and the logarithm of a negative ratio stopped the run. The bench now
+reports the time in which DET makes 63 % of its change (tt 19.9 ns, ss_hot 24.8, ss_cold 34.1,
+ff_hot 15.7, ff_cold 16.0 ns, `signoff sim signoff/huia_front.toml det_law --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`).
+
 **DET too slow for a short loopback bench.** The rppd divider on the pad gave a time
 constant of 33 to 47 ns with the 1 pF pad, so the bench waited 250 ns with the TX tone on.
 The divider now sits on an inner node (DO, about 60 fF) and a pMOS source follower with its
