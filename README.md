@@ -31,58 +31,68 @@ switches binary-weighted branches of both.
 ## Results
 
 These figures are the spec table that `signoff run signoff/huia_front.toml` wrote in the
-run of `.ci/run` on a clean clone of commit 62a90ca on 2026-12-23, with an empty HOME. Every
+run of `.ci/run` on a clean clone of commit 6230e84 on 2026-12-23, with an empty HOME. Every
 figure comes from the schematic netlists (no part is drawn yet), at tt, ss_hot, ss_cold,
-ff_hot and ff_cold, and the mismatch rows from 16 fixed seeds at tt. The verdict was
-SIGNOFF OPEN: the rows that miss are listed, with their reasons, in `signoff/pending`.
+ff_hot and ff_cold, and the mismatch rows from 16 fixed seeds at tt. That run ended SIGNOFF
+FAIL for two reasons: the planted start-up fault's patch no longer applied to the bias cell
+after its headroom pass, and the detector's tracking in the mismatch run missed at one
+sample. Commit 1084145 renews the patch and lists that miss in `signoff/pending`, with no
+change to the circuits or benches; its CI run is described below the tables.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Gain from half the EMF at ANT to RX, 2.40 to 2.48 GHz (dB) | >= 10 | 12.65 | 12.09 | 11.66 | 10.21 | 12.21 | met |
-| Noise figure ANT to RX at 2.45 GHz (dB) | <= 8 | 7.44 | 9.31 | 7.39 | 8.47 | 6.54 | missed at ss_hot and ff_hot |
-| S11 at ANT, RX mode, band (dB) | <= -9 | -8.04 | -7.46 | -8.21 | -7.77 | -8.38 | missed |
-| Margin by which codes 0 and 7 bracket 2.45 GHz (MHz) | >= 0 | 598 | 418 | 139 | 811 | 196 | met |
-| Transient gain after the logic switches TX to RX (dB) | >= 10 | 12.62 | 12.14 | 11.59 | 10.16 | 12.18 | met |
-| Detector-reported gain against the bench's gain (dB) | <= 2 | 0.00 | 1.96 | 1.21 | 2.26 | 1.77 | missed at ff_hot |
-| DET change, loopback off to on (mV, project row) | >= 3 | 10.27 | 5.88 | 10.81 | 3.50 | 13.92 | met |
-| Bias loops, worst decay after a kick (dB) | >= 20 | 20.48 | 21.66 | 21.17 | 21.11 | 23.10 | met |
-| LNA input P1dB (dBm, stretch) | >= -30 | -25.41 | -23.89 | -25.69 | -22.02 | -26.76 | met |
+| Gain from half the EMF at ANT to RX, 2.40 to 2.48 GHz (dB) | >= 10 | 14.04 | 13.29 | 13.98 | 11.23 | 13.26 | met |
+| Noise figure ANT to RX at 2.45 GHz (dB) | <= 8 | 7.45 | 8.62 | 7.28 | 8.53 | 6.53 | missed at ss_hot and ff_hot |
+| S11 at ANT, RX mode, band (dB) | <= -9 | -8.01 | -7.52 | -8.16 | -7.72 | -8.34 | missed |
+| Margin by which codes 0 and 7 bracket 2.45 GHz (MHz) | >= 0 | 707 | 638 | 881 | 787 | 343 | met |
+| Transient gain after the logic switches TX to RX (dB) | >= 10 | 14.03 | 13.21 | 13.98 | 11.19 | 13.34 | met |
+| Detector-reported gain against the bench's gain (dB) | <= 2 | 0.00 | 1.86 | 1.20 | 2.41 | 1.75 | missed at ff_hot |
+| DET change, loopback off to on (mV, project row) | >= 3 | 14.27 | 7.76 | 18.45 | 4.30 | 18.19 | met |
+| Bias loops, worst decay after a kick (dB) | >= 20 | 20.21 | 21.52 | 20.88 | 20.95 | 22.81 | met |
+| LNA input P1dB (dBm, stretch) | >= -30 | -27.76 | -27.87 | -29.89 | -24.15 | -25.68 | met |
 
 | Row | Limit | Worst | Where | Range over the run | Status |
 |---|---|---|---|---|---|
-| Gain, mismatch | >= 10 dB | 11.69 dB | tt sample 4 | 11.69 to 13.29 | met |
-| Rollett K, 0.1 to 10 GHz, every code | > 1 | 201.8 | ff_hot | 201.8 to 826.8 | met |
+| Gain, mismatch | >= 10 dB | 13.09 dB | tt sample 5 | 13.09 to 14.49 | met |
+| Rollett K, 0.1 to 10 GHz, every code | > 1 | 129.7 | ff_hot | 129.7 to 219.4 | met |
 | Switch loss TX to ANT | <= 1.5 dB | 0.86 dB | ss_hot | 0.64 to 0.86 | met |
 | Switch isolation TX to RX, TX mode | >= 25 dB | 47.99 dB | ff_hot | 47.99 to 50.65 | met |
-| Transient gain after the logic switches TX to RX, tt | >= 10 dB | 12.62 dB | tt | | met |
-| Tank ringing decay after a kick, every code | >= 20 dB | 45.32 dB | tt | 45.32 to 53.48 | met |
-| Tank ringing decay, mismatch | >= 20 dB | 44.39 dB | tt sample 2 | 44.39 to 48.30 | met |
-| Bias current after 10 ns to 10 ms ramps against a forced start | <= 5 % | 1.8e-8 % | ff_cold | | met |
-| Detector tracking, mismatch | <= 2 dB | 0.87 dB | tt sample 4 | 0.03 to 0.87 | met |
-| Supply power in test mode, loopback on, tt | <= 12 mW | 10.13 mW | tt | | met |
+| Transient gain after the logic switches TX to RX, tt | >= 10 dB | 14.03 dB | tt | | met |
+| Tank ringing decay after a kick, every code | >= 20 dB | 45.79 dB | ss_cold | 45.79 to 53.95 | met |
+| Tank ringing decay, mismatch | >= 20 dB | 45.90 dB | tt sample 15 | 45.90 to 47.41 | met |
+| Bias current after 10 ns to 10 ms ramps against a forced start | <= 5 % | 1.1e-7 % | ff_hot | | met |
+| Detector tracking, mismatch | <= 2 dB | 2.35 dB | tt sample 9 | 0.01 to 2.35 | missed at sample 9 |
+| Supply power in test mode, loopback on, tt | <= 12 mW | 10.74 mW | tt | | met |
 | Switch P1dB on TX (stretch) | >= 0 dBm | 10.39 dBm | ff_hot | 10.39 to 12.43 | met |
 | Detector enable during reset (project row) | within 0.1 V of 0 | 10 uV | ff_hot | | met |
-| Mtxsh gate between the test states (project row) | within 0.1 V of 0 | 11.9 mV | ff_hot | | met |
+| Mtxsh gate between the test states (project row) | within 0.1 V of 0 | 10.7 mV | ff_hot | | met |
 | Model peak gain against transistors | <= 1 dB | | | | not built |
 | Logic bench failures, reset unknowns, slack, routing | | | | | not built |
 
-The same run took about 29 minutes on 8 cores, of which the spec check took 1600 s and the
-planted start-up fault 138 s; the fault was caught. The Python tests passed (83). A second
-run of `.ci/run` on a clean clone of commit f42e81b (the same design, with documents and the
-gyrator bench's noise reader changed) gave the same worst, least and greatest figure for every row of the spec
-table, in about 32 minutes (spec 1845 s, fault 174 s), again SIGNOFF OPEN.
+The run took about 28 minutes on 8 cores, of which the spec check took 1224 s. The Python
+tests passed (84). The planted start-up fault did not run: its patch failed on the bias
+cell's new sheet.
 
-The picked codes at tt are 1 in rx_ac, rx_noise, rx_tran and loopback. Over the 16 mismatch
-samples rx_ac picked 1, 3, 1, 0, 2, 1, 1, 1, 1, 1, 1, 2, 1, 1, 1, 1 (samples 1 to 16). The
-loopback bench picked 1, 0, 1, 1, 1, 2, 2, 0, 1, 1, 3, 1, 1, 1, 1, 1, because its search runs
-on a logic-free copy of the chain that draws its own mismatch.
+Against the CI run of commit 62a90ca, the headroom pass of the gyrator's replica loop and
+the bias cell raised the gain (12.65 to 14.04 dB at tt, 10.21 to 11.23 dB at ff_hot) and the
+trim margin, took the noise figure at ss_hot from 9.31 to 8.62 dB, and moved the bias
+current to its intended value at the hot corners, which took the detector's tracking at
+ff_hot from 2.26 to 2.41 dB. The worst sample of the detector's tracking in the mismatch
+run went from 0.87 to 2.35 dB: the new loopback deck draws other mismatch values, and at
+that sample DET sits 150 mV below the others (`signoff/pending`).
 
-The crossings of the ranges are in `doc/crossings.md`, and the second cut's review with its
-line-by-line noise on the input stage's block bench is in `doc/design_review.rst`.
+The picked codes at tt are 2 in rx_ac and loopback. Over the 16 mismatch samples rx_ac
+picked 2, 0, 3, 1, 2, 3, 3, 1, 2, 1, 1, 2, 3, 1, 2, 1 (samples 1 to 16). The loopback bench
+picked 2, 1, 2, 2, 1, 3, 3, 3, 1, 0, 1, 0, 1, 2, 1, 1, because its search runs on a
+logic-free copy of the chain that draws its own mismatch.
+
+The crossings of the ranges are in `doc/crossings.md` (run before the headroom pass), and
+the second cut's review with its line-by-line noise on the input stage's block bench is in
+`doc/design_review.rst`.
 
 ![Gain at every code at tt](doc/rx_gain_tt.png)
 
-The plot is made by `scripts/plot_rx.py` from the rx_ac run at tt of the same CI run. The
+The plot is made by `scripts/plot_rx.py` from the rx_ac run at tt of the CI run of commit 62a90ca, before the headroom pass; it has not been remade. The
 tank's Q is below 1, so the band is broad, and codes 0 to 3 give within 0.5 dB of one another
 at 2.45 GHz at tt.
 
