@@ -71,7 +71,9 @@ change to the circuits or benches; its CI run is described below the tables.
 
 The run took about 28 minutes on 8 cores, of which the spec check took 1224 s. The Python
 tests passed (84). The planted start-up fault did not run: its patch failed on the bias
-cell's new sheet.
+cell's new sheet. The run of `.ci/run` on a clean clone of commit 1084145, with the renewed patch, ended SIGNOFF OPEN with
+exit 0 in about 30 minutes: the start-up fault was caught (150 s), the 84 Python tests passed,
+and the spec rows that miss are those in `signoff/pending`.
 
 Against the CI run of commit 62a90ca, the headroom pass of the gyrator's replica loop and
 the bias cell raised the gain (12.65 to 14.04 dB at tt, 10.21 to 11.23 dB at ff_hot) and the
