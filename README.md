@@ -80,8 +80,9 @@ the bias cell raised the gain (12.65 to 14.04 dB at tt, 10.21 to 11.23 dB at ff_
 trim margin, took the noise figure at ss_hot from 9.31 to 8.62 dB, and moved the bias
 current to its intended value at the hot corners, which took the detector's tracking at
 ff_hot from 2.26 to 2.41 dB. The worst sample of the detector's tracking in the mismatch
-run went from 0.87 to 2.35 dB: the new loopback deck draws other mismatch values, and at
-that sample DET sits 150 mV below the others (`signoff/pending`).
+run went from 0.87 to 2.35 dB; at that sample DET sits 150 mV below the others. The headroom
+pass and the new loopback deck both came between the two runs, and they were not run apart
+(`signoff/pending`).
 
 The picked codes at tt are 2 in rx_ac and loopback. Over the 16 mismatch samples rx_ac
 picked 2, 0, 3, 1, 2, 3, 3, 1, 2, 1, 1, 2, 3, 1, 2, 1 (samples 1 to 16). The loopback bench
