@@ -168,6 +168,13 @@ reports the time in which DET makes 63 % of its change (tt 19.9 ns, ss_hot 24.8,
 ff_hot 15.7, ff_cold 16.0 ns, `signoff sim signoff/huia_front.toml det_law --corner
 tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`).
 
+**Detector tracking at one mismatch sample (open).** In the CI run of commit 6230e84 tt
+sample 9 gave 2.35 dB against 2 dB, with DET at 573 mV with the loopback off against 717 to
+822 mV in the other samples and a change of 9.4 mV at 14.5 dB of gain. The ×3 output mirrors
+set DO's level by the difference of their currents, so their mismatch moves DO, and the nMOS
+output MNO (Early voltage about 1.6 V) then takes gain off the readout. The headroom pass and
+the new loopback deck both came after the run where the worst sample gave 0.87 dB. Not mended.
+
 **DET too slow for a short loopback bench.** The rppd divider on the pad gave a time
 constant of 33 to 47 ns with the 1 pF pad, so the bench waited 250 ns with the TX tone on.
 The divider now sits on an inner node (DO, about 60 fF) and a pMOS source follower with its
@@ -444,3 +451,11 @@ ff_hot at 1.08 V and at tt and ff_cold, these devices keep less than 50 mV over 
   serve ff_cold at 1.32 V and ss_hot at code 7 both. A constant shift would need a current
   sink at the load gate, which has not been tried.
 - MPR is as in the bias cell (41 mV at tt).
+
+## Planted faults
+
+**Start-up fault's patch stale after a redraw.** The headroom pass redrew bias_cgm.sch after
+the patch had been renewed for the wired sheet, so in the CI run of commit 6230e84 the patch
+failed to apply and the fault check stopped with an error. The patch was made again against
+the new sheet; applied to a copy and netlisted, it gives MS1 its drain on VSS, and the CI run
+of commit 1084145 caught the fault.
