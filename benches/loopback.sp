@@ -22,15 +22,15 @@ xdut ant tx rx det mode0 mode1 tune0 tune1 tune2 clk rst_n vdd 0 huia_front
 * ANT: -40 dBm (6.32 mV EMF), the level that the loopback gives RXS, while the chain is in RX,
 * then the tester's 50 ohm alone
 * TX: the PA's -10 dBm (0.2 V EMF) once the logic holds TEST
-* timeline (ns): RX from 109 with the ANT tone from 115 to 160, TEST_OFF from 297, where DET
+* timeline (ns): RX from 109 with the ANT tone from 128.2 to 150, TEST_OFF from 297, where DET
 * powers up, MODE to TEST_ON at 718.75, the TX tone from 724.3, DET read from 729 to 734, Mrxsh
-* open from 734.4, TEST_ON from 765.6, DET read from 946 to 951.
+* open from 734.4, TEST_ON from 765.6, DET read from 916 to 921.
 * The logic acts on MODE only at the edge at 734.4, so the first read still sees TEST_OFF. The
 * TX tone starts on a zero crossing, and DET off settles from it within 5 ns. DET's power-up is
-* slew limited at ss_cold and ends about 380 ns after the enable. After TEST_ON DET rings at
-* ss_hot, 0.17 mV low at 110 ns and 0.05 mV high at 150 ns, and it comes within 0.02 mV of its
-* level by 180 ns, where the second read starts.
-.param ant_on=115n ant_off=160n tx_on=724.2857n mode_on=718.75n
+* slew limited at ss_cold and ends about 380 ns after the enable. After TEST_ON DET rings, and
+* from 150 ns on it stays within 0.03 mV of its level 30 ns later at every corner (0.2 % of the
+* change at ss_hot), so the second read starts there.
+.param ant_on=128.1633n ant_off=150n tx_on=724.2857n mode_on=718.75n
 vant ant_ac 0 dc 0 ac 1
 bant ant_src ant_ac v = 6.32m*sin(6.283185307*2.45g*time)*(time > {ant_on})*(time < {ant_off})
 vtx tx_ac 0 dc 0
@@ -77,14 +77,14 @@ alterparam search = 0
 reset
 delete all
 save v(rx) v(ant_src) v(det) v(xdut.grx) v(xdut.glb) v(xdut.gtxsh) v(xdut.det_en)
-tran 10p 951n 0 1n
+tran 10p 921n 0 1n
 meas tran rx_gate_v find v(xdut.grx) at=160n
 meas tran lb_gate_off_v find v(xdut.glb) at=734n
-meas tran lb_gate_on_v find v(xdut.glb) at=951n
+meas tran lb_gate_on_v find v(xdut.glb) at=921n
 meas tran det_en_v find v(xdut.det_en) at=734n
 * the logic's reset and test-state sequences as the switch sees them
 meas tran det_en_reset_v find v(xdut.det_en) at=30n
-meas tran txsh_test_max_v max v(xdut.gtxsh) from=720n to=951n
+meas tran txsh_test_max_v max v(xdut.gtxsh) from=720n to=921n
 wrdata loopback.txt v(rx) v(ant_src) v(det)
 .endc
 .end

@@ -13,9 +13,9 @@ FREQUENCY_HZ = 2.45e9
 SCALE_FILE = Path(__file__).with_name("detector_scale.txt")
 
 # the loopback deck's timeline, in seconds
-GAIN_WINDOW = (140e-9, 160e-9)
+GAIN_WINDOW = (138e-9, 150e-9)
 OFF_WINDOW = (729e-9, 734e-9)
-ON_WINDOW = (946e-9, 951e-9)
+ON_WINDOW = (916e-9, 921e-9)
 
 
 def window(time, wave, span):

@@ -12,7 +12,7 @@ FREQUENCY = loopback.FREQUENCY_HZ
 
 def chain_record(gain, det_off, det_on):
     time = np.linspace(0, 1000e-9, 200001)
-    gate = (time > 115e-9) & (time < 160e-9)
+    gate = (time > 128e-9) & (time < 150e-9)
     emf = gate * 2e-3 * np.sin(2 * np.pi * FREQUENCY * time)
     rx = 0.35 + gate * gain * 1e-3 * np.sin(2 * np.pi * FREQUENCY * time + 1.0)
     det = np.where(time < 860e-9, det_off, det_on) + 1e-4 * np.sin(2 * np.pi * 2 * FREQUENCY * time)
@@ -73,10 +73,10 @@ def test_reads_fit_the_deck_timeline():
     test_on = first_edge + period
 
     slack = 1e-12
-    assert params["ant_on"] + 25e-9 <= loopback.GAIN_WINDOW[0] + slack
+    assert params["ant_on"] + 9.5e-9 <= loopback.GAIN_WINDOW[0] + slack
     assert loopback.GAIN_WINDOW[1] <= params["ant_off"] + slack
     assert params["tx_on"] + 4.5e-9 <= loopback.OFF_WINDOW[0] + slack
     # the logic opens Mrxsh at the first clock edge after MODE moves, so the off read ends before it
     assert loopback.OFF_WINDOW[1] < first_edge
-    assert loopback.ON_WINDOW[0] + slack >= test_on + 180e-9
+    assert loopback.ON_WINDOW[0] + slack >= test_on + 150e-9
     assert loopback.ON_WINDOW[1] <= stop + slack

@@ -89,7 +89,7 @@ picked 2, 0, 3, 1, 2, 3, 3, 1, 2, 1, 1, 2, 3, 1, 2, 1 (samples 1 to 16). The loo
 picked 2, 1, 2, 2, 1, 3, 3, 3, 1, 0, 1, 0, 1, 2, 1, 1, because its search runs on a
 logic-free copy of the chain that draws its own mismatch.
 
-The crossings of the ranges are in `doc/crossings.md` (run before the headroom pass), and
+The crossings of the ranges are in `doc/crossings.md` (run on the circuits of commit 6230e84), and
 the second cut's review with its line-by-line noise on the input stage's block bench is in
 `doc/design_review.rst`.
 
@@ -185,7 +185,7 @@ largest gain at 2.45 GHz. The times are for one corner on one core of this machi
 | tank_kick | Whole chain, every code, 10 fC into the tank: decay of the ringing from the first 4 ns to 20 to 30 ns | 20 s |
 | rx_tran | Whole chain with the logic, TX to RX, then a -50 dBm tone at ANT: gain | 75 to 140 s |
 | startup | Two whole chains with the logic, one ramped from 0 V in 10 ns, 10 us and 10 ms, one forced: bias error | 90 s |
-| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 280 to 310 s |
+| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 265 s at ss_cold run alone, 315 to 330 s with five corners at once |
 | det_law | Detector and bias cell alone, tone at RX off, then two levels 3 dB apart: DET change, square law, settling, supply current | 30 s |
 | power | Whole chain with the logic in test mode with the loopback on: supply power | 20 s |
 | lna_p1db | LNA core with the bias cell from 50 ohm at RXS: input P1dB | 25 s |

@@ -175,6 +175,47 @@ set DO's level by the difference of their currents, so their mismatch moves DO, 
 output MNO (Early voltage about 1.6 V) then takes gain off the readout. The headroom pass and
 the new loopback deck both came after the run where the worst sample gave 0.87 dB. Not mended.
 
+**Temperature law and mismatch, a fourth attempt on a SPICE prototype (open).** We built a
+new readout on the det_law circuit (plain ngspice on the decks that `signoff sim
+signoff/huia_front.toml det_law --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` writes, with the
+detector's netlist replaced; the prototype is not in the project). A local PTAT cell (a pMOS
+pair at 8:1 in weak inversion over 108 kohm of rhigh, a cascoded nMOS mirror and its own
+start-up) sets a cascoded 10 uA readout tail. The output mirrors are ratio 1, with L = 4 on the
+nMOS, into 180 kohm on DO. The pairs grew to W/L 16 with 0.3 pF coupling, and VB moved to
+0.82·VDD. rhigh falls by 2300 ppm/K, so the tail rises faster than T.
+- det_law against tt: -1.07 dB at ss_hot, +0.33 at ss_cold, -0.73 at ff_hot and +1.35 at
+  ff_cold, against -1.48, +1.54, -2.71 and +1.27 for the committed detector. The supply moves
+  it by 0.16 dB. Across 16 mismatch samples at tt it stays within -0.38 to +0.24 dB, with DET
+  at 715 to 817 mV with the tone off. The committed detector gives -2.90 to +0.45 dB and 571 to
+  1005 mV on the same seeds.
+- The cell's current follows T/R within 2 %. What is left of the slope is the n³·UT in the
+  law: the readout's gm is I/(n·UT) and the pair's shift a²/(8·n²·UT). Above about 5 uA in a
+  W/L 80 pair the gain grows slower than the tail, so more current for swing steepened the law
+  again (-0.88 and +0.90 dB at 105 and -40 C at tt, against -0.70 and +0.73).
+- In the loopback bench (`signoff sim signoff/huia_front.toml loopback --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot` with the prototype in build/netlist) the tracking against tt
+  came out -2.02 dB at ss_hot, -0.99 at ff_hot and +2.29 at ff_cold. The loopback's difference
+  from det_law grew from -0.38 and +0.47 dB to -0.95 and +0.94 dB at ss_hot and ff_cold, which
+  we have not explained. At ss_cold DET had not finished powering up at the off read. It rose to
+  825 mV at 700 ns and was still falling 0.5 mV/ns, because MTO's 240 um² gate on NQN and
+  MQ2's 160 um² gate on NQP are slow to charge.
+- Not adopted. A readout built on this would need smaller PTAT devices for a fast power-up,
+  and the loopback's extra difference would have to be run down first.
+
+**Mismatch at DO, a fifth attempt (open).** On the committed readout, MT1 and MT2 at 2/5 um
+instead of 0.4/1 um left the worst det_law sample at -2.90 dB, with DO at 0.17 V. The output
+mirrors and the readout pair at twice the length and width (the same W/L, four times the area)
+brought 15 of 16 samples within -0.24 to +0.14 dB. The sixteenth sat at DO = 0.75 V, where the
+pad follower clips (-1.23 dB), and ff_hot fell to -2.85 dB, because the longer devices raise DO
+and make the readout's gain follow its current more closely. Not adopted.
+
+**The trim search sees another chip in a mismatch sample (open).** The loopback bench picks
+the code on its logic-free copy of the chain. In a mismatch run that copy gets its own draw, so
+the code is picked on another chip than the one that is measured. At tt sample 9 of the CI run
+of 6230e84 the copy's gain was 13.48 dB, and the measured chain gave 14.52 dB at that code. The
+tracking figure still compares the measured chain's DET change with that chain's own gain, so
+it stands. The picked code is not always the measured chain's best, though.
+
 **DET too slow for a short loopback bench.** The rppd divider on the pad gave a time
 constant of 33 to 47 ns with the 1 pF pad, so the bench waited 250 ns with the TX tone on.
 The divider now sits on an inner node (DO, about 60 fF) and a pMOS source follower with its
