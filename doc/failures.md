@@ -202,12 +202,20 @@ nMOS, into 180 kohm on DO. The pairs grew to W/L 16 with 0.3 pF coupling, and VB
 - Not adopted. A readout built on this would need smaller PTAT devices for a fast power-up,
   and the loopback's extra difference would have to be run down first.
 
-**Mismatch at DO, a fifth attempt (open).** On the committed readout, MT1 and MT2 at 2/5 um
-instead of 0.4/1 um left the worst det_law sample at -2.90 dB, with DO at 0.17 V. The output
-mirrors and the readout pair at twice the length and width (the same W/L, four times the area)
-brought 15 of 16 samples within -0.24 to +0.14 dB. The sixteenth sat at DO = 0.75 V, where the
-pad follower clips (-1.23 dB), and ff_hot fell to -2.85 dB, because the longer devices raise DO
-and make the readout's gain follow its current more closely. Not adopted.
+**Mismatch at DO, two more attempts (open).** Both keep the committed readout and run on the
+det_law circuit as above.
+1. MT1 and MT2 at 2/5 um instead of 0.4/1 um left the worst det_law sample at -2.90 dB, with DO
+   at 0.17 V. The output mirrors and the readout pair at twice the length and width (the same
+   W/L, four times the area) brought 15 of 16 samples within -0.24 to +0.14 dB. The sixteenth
+   sat at DO = 0.75 V, where the pad follower clips (-1.23 dB), and ff_hot fell to -2.85 dB,
+   because the longer devices raise DO and make the readout's gain follow its current more
+   closely.
+2. The same with DO brought back down, once by a lower divider (DO at 0.41 V at tt) and once by
+   MNO 5 % wider (0.40 V), each run only at tt, ff_hot and the sample with the highest DO. The high sample still sat at 0.67 V with its law at 2.94 to 2.96 dB
+   for 3 dB of drive, so the follower still compressed, and ff_hot fell further, to -2.89 and
+   -3.13 dB.
+Neither was adopted. A window of ±0.2 V at DO needs either a readout with less offset per
+gain, as in the fourth attempt, or a pad stage with more headroom above DO.
 
 **The trim search sees another chip in a mismatch sample (open).** The loopback bench picks
 the code on its logic-free copy of the chain. In a mismatch run that copy gets its own draw, so
