@@ -31,13 +31,11 @@ switches binary-weighted branches of both.
 ## Results
 
 These figures are the spec table that `signoff run signoff/huia_front.toml` wrote in the
-run of `.ci/run` on a clean clone of commit 6230e84 on 2026-12-23, with an empty HOME. Every
+run of `.ci/run` on a clean clone of commit fe0accf on 2026-12-24, with an empty HOME. Every
 figure comes from the schematic netlists (no part is drawn yet), at tt, ss_hot, ss_cold,
-ff_hot and ff_cold, and the mismatch rows from 16 fixed seeds at tt. That run ended SIGNOFF
-FAIL for two reasons: the planted start-up fault's patch no longer applied to the bias cell
-after its headroom pass, and the detector's tracking in the mismatch run missed at one
-sample. Commit 1084145 renews the patch and lists that miss in `signoff/pending`, with no
-change to the circuits or benches; its CI run is described below the tables.
+ff_hot and ff_cold, and the mismatch rows from 16 fixed seeds at tt. The run ended SIGNOFF
+OPEN with exit 0. Every row that misses is listed in `signoff/pending`, and the planted
+start-up fault was caught.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,8 +44,8 @@ change to the circuits or benches; its CI run is described below the tables.
 | S11 at ANT, RX mode, band (dB) | <= -9 | -8.01 | -7.52 | -8.16 | -7.72 | -8.34 | missed |
 | Margin by which codes 0 and 7 bracket 2.45 GHz (MHz) | >= 0 | 707 | 638 | 881 | 787 | 343 | met |
 | Transient gain after the logic switches TX to RX (dB) | >= 10 | 14.03 | 13.21 | 13.98 | 11.19 | 13.34 | met |
-| Detector-reported gain against the bench's gain (dB) | <= 2 | 0.00 | 1.86 | 1.20 | 2.41 | 1.75 | missed at ff_hot |
-| DET change, loopback off to on (mV, project row) | >= 3 | 14.27 | 7.76 | 18.45 | 4.30 | 18.19 | met |
+| Detector-reported gain against the bench's gain (dB) | <= 2 | 0.00 | 1.85 | 1.21 | 2.41 | 1.75 | missed at ff_hot |
+| DET change, loopback off to on (mV, project row) | >= 3 | 14.27 | 7.77 | 18.47 | 4.30 | 18.19 | met |
 | Bias loops, worst decay after a kick (dB) | >= 20 | 20.21 | 21.52 | 20.88 | 20.95 | 22.81 | met |
 | LNA input P1dB (dBm, stretch) | >= -30 | -27.76 | -27.87 | -29.89 | -24.15 | -25.68 | met |
 
@@ -69,25 +67,24 @@ change to the circuits or benches; its CI run is described below the tables.
 | Model peak gain against transistors | <= 1 dB | | | | not built |
 | Logic bench failures, reset unknowns, slack, routing | | | | | not built |
 
-The run took about 28 minutes on 8 cores, of which the spec check took 1224 s. The Python
-tests passed (84). The planted start-up fault did not run: its patch failed on the bias
-cell's new sheet. The run of `.ci/run` on a clean clone of commit 1084145, with the renewed patch, ended SIGNOFF OPEN with
-exit 0 in about 30 minutes: the start-up fault was caught (150 s), the 84 Python tests passed,
-and the spec rows that miss are those in `signoff/pending`.
+The run took about 20 minutes on 8 cores, of which the spec check took 991 s and the
+start-up fault 172 s. The Python tests passed (84). Against the CI run of commit 6230e84 the
+circuits are the same. The loopback bench now runs a shorter RX tone and reads DET 150 ns
+after TEST_ON instead of 180 ns, which moved its figures by 0.01 dB and 0.02 mV at most, and
+the scale constant was renewed for it.
 
-Against the CI run of commit 62a90ca, the headroom pass of the gyrator's replica loop and
-the bias cell raised the gain (12.65 to 14.04 dB at tt, 10.21 to 11.23 dB at ff_hot) and the
-trim margin, took the noise figure at ss_hot from 9.31 to 8.62 dB, and moved the bias
-current to its intended value at the hot corners, which took the detector's tracking at
-ff_hot from 2.26 to 2.41 dB. The worst sample of the detector's tracking in the mismatch
-run went from 0.87 to 2.35 dB; at that sample DET sits 150 mV below the others. The headroom
-pass and the new loopback deck both came between the two runs, and they were not run apart
-(`signoff/pending`).
+The detector's tracking still misses at ff_hot and at tt sample 9 of the mismatch run. Four
+attempts on its temperature law and three on its mismatch are recorded in `doc/failures.md`,
+and none is adopted yet. A readout whose tail comes from a local PTAT cell held 16 mismatch
+samples within 0.4 dB on det_law and narrowed the spread over the corners there from -2.71 to
++1.54 dB to -1.07 to +1.35 dB, but the loopback bench gave -2.02 dB at ss_hot and +2.29 dB at
+ff_cold with it.
 
 The picked codes at tt are 2 in rx_ac and loopback. Over the 16 mismatch samples rx_ac
 picked 2, 0, 3, 1, 2, 3, 3, 1, 2, 1, 1, 2, 3, 1, 2, 1 (samples 1 to 16). The loopback bench
 picked 2, 1, 2, 2, 1, 3, 3, 3, 1, 0, 1, 0, 1, 2, 1, 1, because its search runs on a
-logic-free copy of the chain that draws its own mismatch.
+logic-free copy of the chain that draws its own mismatch, so the code is picked on another
+chip than the one it measures (`signoff/pending`).
 
 The crossings of the ranges are in `doc/crossings.md` (run on the circuits of commit 6230e84), and
 the second cut's review with its line-by-line noise on the input stage's block bench is in
@@ -95,9 +92,11 @@ the second cut's review with its line-by-line noise on the input stage's block b
 
 ![Gain at every code at tt](doc/rx_gain_tt.png)
 
-The plot is made by `scripts/plot_rx.py` from the rx_ac run at tt of the CI run of commit 62a90ca, before the headroom pass; it has not been remade. The
-tank's Q is below 1, so the band is broad, and codes 0 to 3 give within 0.5 dB of one another
-at 2.45 GHz at tt.
+The plot is made by `scripts/plot_rx.py` from the rx_ac run at tt of the CI run of commit
+fe0accf. The tank's Q is below 1, so the band is broad, and codes 1 to 3 give within 0.3 dB of
+one another at 2.45 GHz at tt (code 0 is 1.2 dB lower). The codes do not step evenly. Codes 0
+to 3 put f0 at 1.74, 2.19, 2.44 and 2.74 GHz, and codes 4 to 7 jump to 3.62 to 4.12 GHz, against
+the plan's 2.0 to 3.05 GHz in steps of about 6 %. This is listed in `signoff/pending`.
 
 ## Ports and modes
 
@@ -185,7 +184,7 @@ largest gain at 2.45 GHz. The times are for one corner on one core of this machi
 | tank_kick | Whole chain, every code, 10 fC into the tank: decay of the ringing from the first 4 ns to 20 to 30 ns | 20 s |
 | rx_tran | Whole chain with the logic, TX to RX, then a -50 dBm tone at ANT: gain | 75 to 140 s |
 | startup | Two whole chains with the logic, one ramped from 0 V in 10 ns, 10 us and 10 ms, one forced: bias error | 90 s |
-| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 265 s at ss_cold run alone, 315 to 330 s with five corners at once |
+| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 206 to 253 s in the CI run of fe0accf, with eight runs at a time |
 | det_law | Detector and bias cell alone, tone at RX off, then two levels 3 dB apart: DET change, square law, settling, supply current | 30 s |
 | power | Whole chain with the logic in test mode with the loopback on: supply power | 20 s |
 | lna_p1db | LNA core with the bias cell from 50 ohm at RXS: input P1dB | 25 s |
