@@ -273,6 +273,11 @@ saved no iterations, and trap damping (xmu 0.49) took 0.09 dB off the gain. The 
 now takes 280 to 310 s at the five corners (`signoff sim signoff/huia_front.toml loopback
 --corner CORNER --samples 0`, two runs at a time on a shared machine), so ss_cold, ss_hot and
 ff_cold remain slightly over the 5 minutes allowed a bench.
+Two changes then brought it under. The RX tone runs 22 ns instead of 45 ns, and the second
+DET read starts 150 ns after TEST_ON instead of 180 ns, where DET is within 0.03 mV of its
+settled level at every corner. With them a corner takes 206 to 253 s in the CI run of commit
+fe0accf, with eight runs at a time. trtol 3 was tried as well. It was no faster, and it took
+0.02 dB off the gain, so it was not kept.
 
 **Trim search in the logic's reset state picked the wrong code.** The first rx_tran deck
 searched the code at its operating point, where reset holds ISOLATE, on the assumption that
