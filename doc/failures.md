@@ -169,8 +169,8 @@ ff_hot 15.7, ff_cold 16.0 ns, `signoff sim signoff/huia_front.toml det_law --cor
 tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`).
 
 **Detector tracking at one mismatch sample (open).** In the CI run of commit 6230e84 tt
-sample 9 gave 2.35 dB against 2 dB, with DET at 573 mV with the loopback off against 717 to
-822 mV in the other samples and a change of 9.4 mV at 14.5 dB of gain. The ×3 output mirrors
+sample 9 gave 2.35 dB against 2 dB, with DET at 573 mV with the loopback off against 637 to
+944 mV in the other samples and a change of 9.4 mV at 14.5 dB of gain. The ×3 output mirrors
 set DO's level by the difference of their currents, so their mismatch moves DO, and the nMOS
 output MNO (Early voltage about 1.6 V) then takes gain off the readout. The headroom pass and
 the new loopback deck both came after the run where the worst sample gave 0.87 dB. Not mended.
