@@ -84,7 +84,7 @@ echo "tank_dc_v = $&tank_dc_v"
 echo "cg_drain_dc_v = $&cgd_dc_v"
 echo "vgcg_v = $&vgcg_v"
 * small-signal parameters of the input devices, for the record
-foreach dev n.xcore.xinput.xmcg.nsg13_lv_nmos n.xcore.xinput.xmsk.nsg13_lv_nmos n.xcore.xinput.xmgc.nsg13_lv_nmos n.xcore.xinput.xmgt.nsg13_lv_nmos
+foreach dev n.xcore.xinput.xmcg.nsg13_lv_nmos n.xcore.xinput.xmsk.nsg13_lv_nmos n.xcore.xinput.xmcs.nsg13_lv_nmos
   let gm_ms = 1e3 * @{$dev}[gm]
   let gmb_ms = 1e3 * @{$dev}[gmb]
   let gds_ms = 1e3 * @{$dev}[gds]
@@ -94,11 +94,22 @@ foreach dev n.xcore.xinput.xmcg.nsg13_lv_nmos n.xcore.xinput.xmsk.nsg13_lv_nmos 
   let cjd_ff = 1e15 * @{$dev}[cjd]
   echo "small signal: $dev gm $&gm_ms mS, gmb $&gmb_ms mS, gds $&gds_ms mS, cgs $&cgs_ff fF, cgd $&cgd_ff fF, cjs $&cjs_ff fF, cjd $&cjd_ff fF"
 end
+* HBTs: the model's range is VBE 0.65 to 0.96 V and VCE 0.4 to 2 V, at the VBIC device's own nodes
+foreach name qgc qgt qgd
+  set dev = q.xcore.xinput.x{$name}.qnpn13g2
+  let ic_ma = 1e3 * @{$dev}[ic]
+  let vbe_v = @{$dev}[vbe]
+  let vce_v = @{$dev}[vbe] - @{$dev}[vbc]
+  let gm_ms = 1e3 * @{$dev}[gm]
+  echo "{$name}_ic_ma = $&ic_ma"
+  echo "{$name}_vbe_v = $&vbe_v"
+  echo "{$name}_vce_v = $&vce_v"
+  echo "{$name}_gm_ms = $&gm_ms"
+end
 set devices = ( )
 * lna_input
 set devices = ( $devices n.xcore.xinput.xmcg.nsg13_lv_nmos n.xcore.xinput.xmsk.nsg13_lv_nmos n.xcore.xinput.xmsd.nsg13_lv_nmos )
-set devices = ( $devices n.xcore.xinput.xmgt.nsg13_lv_nmos n.xcore.xinput.xmgc.nsg13_lv_nmos n.xcore.xinput.xmcs.nsg13_lv_nmos )
-set devices = ( $devices n.xcore.xinput.xmgd.nsg13_lv_nmos )
+set devices = ( $devices n.xcore.xinput.xmcs.nsg13_lv_nmos )
 * bias_cgm
 set devices = ( $devices n.xbias.xm1.nsg13_lv_nmos n.xbias.xm2.nsg13_lv_nmos n.xbias.xm3.nsg13_lv_pmos )
 set devices = ( $devices n.xbias.xm4.nsg13_lv_pmos n.xbias.xm5.nsg13_lv_pmos n.xbias.xm6.nsg13_lv_pmos )
@@ -106,6 +117,7 @@ set devices = ( $devices n.xbias.xm7.nsg13_lv_pmos n.xbias.xm8.nsg13_lv_pmos n.x
 set devices = ( $devices n.xbias.xma.nsg13_lv_pmos n.xbias.xmb.nsg13_lv_pmos n.xbias.xmla.nsg13_lv_nmos )
 set devices = ( $devices n.xbias.xmlb.nsg13_lv_nmos n.xbias.xmn2.nsg13_lv_nmos n.xbias.xmpd.nsg13_lv_pmos )
 set devices = ( $devices n.xbias.xmp.nsg13_lv_pmos n.xbias.xmpi.nsg13_lv_pmos n.xbias.xmpr.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xmpib.nsg13_lv_pmos n.xbias.xmprb.nsg13_lv_pmos n.xbias.xmpsb.nsg13_lv_pmos )
 set devices = ( $devices n.xbias.xmrc.nsg13_lv_nmos n.xbias.xmps.nsg13_lv_pmos n.xbias.xmrd.nsg13_lv_nmos )
 set devices = ( $devices n.xbias.xmrs.nsg13_lv_nmos n.xbias.xmf.nsg13_lv_nmos )
 foreach dev $devices

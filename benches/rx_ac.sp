@@ -60,11 +60,20 @@ let vgcg_v = v(xdut.vgcg)
 echo "tank_dc_v = $&tank_dc_v"
 echo "feed_drop_v = $&feed_drop_v"
 echo "vgcg_v = $&vgcg_v"
+* HBTs: the model's range is VBE 0.65 to 0.96 V and VCE 0.4 to 2 V, at the VBIC device's own nodes
+foreach name qgc qgt qgd
+  set dev = q.xdut.xcore.xinput.x{$name}.qnpn13g2
+  let ic_ma = 1e3 * @{$dev}[ic]
+  let vbe_v = @{$dev}[vbe]
+  let vce_v = @{$dev}[vbe] - @{$dev}[vbc]
+  echo "{$name}_ic_ma = $&ic_ma"
+  echo "{$name}_vbe_v = $&vbe_v"
+  echo "{$name}_vce_v = $&vce_v"
+end
 set devices = ( )
 * lna_input
 set devices = ( $devices n.xdut.xcore.xinput.xmcg.nsg13_lv_nmos n.xdut.xcore.xinput.xmsk.nsg13_lv_nmos n.xdut.xcore.xinput.xmsd.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xinput.xmgt.nsg13_lv_nmos n.xdut.xcore.xinput.xmgc.nsg13_lv_nmos n.xdut.xcore.xinput.xmcs.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xcore.xinput.xmgd.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xinput.xmcs.nsg13_lv_nmos )
 * gyrator
 set devices = ( $devices n.xdut.xcore.xgyrator.xmcas.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b0.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xcore.xgyrator.xm1b1.nsg13_lv_nmos n.xdut.xcore.xgyrator.xm1b2.nsg13_lv_nmos n.xdut.xcore.xgyrator.xms10.nsg13_lv_nmos )
@@ -88,6 +97,7 @@ set devices = ( $devices n.xdut.xbias.xmqn.nsg13_lv_nmos n.xdut.xbias.xmt.nsg13_
 set devices = ( $devices n.xdut.xbias.xmb.nsg13_lv_pmos n.xdut.xbias.xmla.nsg13_lv_nmos n.xdut.xbias.xmlb.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xbias.xmn2.nsg13_lv_nmos n.xdut.xbias.xmpd.nsg13_lv_pmos n.xdut.xbias.xmp.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xbias.xmpi.nsg13_lv_pmos n.xdut.xbias.xmpr.nsg13_lv_pmos n.xdut.xbias.xmrc.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xmpib.nsg13_lv_pmos n.xdut.xbias.xmprb.nsg13_lv_pmos n.xdut.xbias.xmpsb.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xbias.xmps.nsg13_lv_pmos n.xdut.xbias.xmrd.nsg13_lv_nmos n.xdut.xbias.xmrs.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xbias.xmf.nsg13_lv_nmos n.xdut.xbias.xm9.nsg13_lv_pmos )
 foreach dev $devices

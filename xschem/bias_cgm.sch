@@ -49,19 +49,22 @@ T {MN2: second stage, MLA's density} 2600 40 0 0 0.15 0.15 {}
 T {MPD: diode of the ICG mirrors} 2420 -370 0 0 0.15 0.15 {}
 T {MP: loop copy into RV} 2760 -370 0 0 0.15 0.15 {}
 T {RV: 6.1 kohm, ICG = 0.19 VDD / RV, 37 uA} 2760 400 0 0 0.15 0.15 {}
-T {MPI: ICG into the sink diode of lna_input} 2940 -300 0 0 0.15 0.15 {}
+T {MPI, MPIB: 4 ICG into the sink diode of lna_input,
+half from PV and half from PB, so that the
+CG's gm moves less over corners} 2860 -300 0 0 0.15 0.15 {}
 T {CG gate from a replica finger} 2900 -470 0 0 0.2 0.2 {}
-T {MPR: ICG into the
-replica CG finger} 3180 -370 0 0 0.15 0.15 {}
-T {CD: 2 pF, holds the CG gate at RF} 2840 -160 0 0 0.15 0.15 {}
+T {MPR, MPRB: ICG into the
+replica CG finger, as MPI} 3180 -350 0 0 0.15 0.15 {}
+T {CD: 10 pF, holds the CG gate at RF;
+the gate's swing raises the input's real part} 2780 -160 0 0 0.15 0.15 {}
 T {MRC: one CG finger, diode} 3200 -110 0 0 0.15 0.15 {}
 T {MRS: two sink fingers, take
 ICG from MRC and ICG from MF} 3200 -45 0 0 0.15 0.15 {}
 T {RR2: 750 ohm, half of RR1} 3180 200 0 0 0.15 0.15 {}
 T {MF: follower in its own p-well,
 holds VT a little under the sink gate} 3460 -290 0 0 0.15 0.15 {}
-T {MPS: ICG into the
-replica sink diode} 3460 -370 0 0 0.15 0.15 {}
+T {MPS, MPSB: ICG into the
+replica sink diode, as MPI} 3530 -370 0 0 0.15 0.15 {}
 T {MRD: one sink finger, diode} 3460 -40 0 0 0.15 0.15 {}
 T {RR1: 1.5 kohm as RSD} 3460 300 0 0 0.15 0.15 {}
 N 0 -500 120 -500 {lab=VDD}
@@ -78,10 +81,13 @@ N 2000 -500 2240 -500 {lab=VDD}
 N 2240 -500 2580 -500 {lab=VDD}
 N 2580 -500 2740 -500 {lab=VDD}
 N 2740 -500 2960 -500 {lab=VDD}
-N 2960 -500 3160 -500 {lab=VDD}
-N 3160 -500 3340 -500 {lab=VDD}
+N 2960 -500 3020 -500 {lab=VDD}
+N 3020 -500 3160 -500 {lab=VDD}
+N 3160 -500 3220 -500 {lab=VDD}
+N 3220 -500 3340 -500 {lab=VDD}
 N 3340 -500 3440 -500 {lab=VDD}
-N 3440 -500 3660 -500 {lab=VDD}
+N 3440 -500 3500 -500 {lab=VDD}
+N 3500 -500 3660 -500 {lab=VDD}
 N 0 500 120 500 {lab=VSS}
 N 120 500 320 500 {lab=VSS}
 N 320 500 1560 500 {lab=VSS}
@@ -239,7 +245,8 @@ N 2960 -360 3000 -360 {lab=ICG}
 N 3160 -500 3160 -450 {lab=VDD}
 N 3160 -450 3160 -420 {lab=VDD}
 N 3120 -420 3120 -320 {lab=PV}
-N 3160 -390 3160 -250 {lab=VGCG}
+N 3160 -390 3160 -360 {lab=VGCG}
+N 3160 -360 3160 -250 {lab=VGCG}
 N 3160 -250 3160 -210 {lab=VGCG}
 N 3160 -210 3160 -180 {lab=VGCG}
 N 3120 -210 3120 -150 {lab=VGCG}
@@ -261,7 +268,8 @@ N 3440 -500 3440 -450 {lab=VDD}
 N 3440 -450 3440 -420 {lab=VDD}
 N 3400 -420 3400 -320 {lab=PV}
 N 3380 -200 3440 -200 {lab=NSR}
-N 3440 -390 3440 -200 {lab=NSR}
+N 3440 -390 3440 -360 {lab=NSR}
+N 3440 -360 3440 -200 {lab=NSR}
 N 3440 -200 3440 -60 {lab=NSR}
 N 3440 -60 3440 -30 {lab=NSR}
 N 3380 0 3400 0 {lab=NSR}
@@ -272,6 +280,18 @@ N 3200 0 3200 60 {lab=NSR}
 N 3200 60 3380 60 {lab=NSR}
 N 3440 30 3440 170 {lab=SR1}
 N 3440 230 3440 500 {lab=VSS}
+N 3020 -500 3020 -450 {lab=VDD}
+N 3020 -450 3020 -420 {lab=VDD}
+N 3020 -390 3020 -360 {lab=ICG}
+N 3000 -360 3020 -360 {lab=ICG}
+N 3220 -500 3220 -450 {lab=VDD}
+N 3220 -450 3220 -420 {lab=VDD}
+N 3220 -390 3220 -360 {lab=VGCG}
+N 3160 -360 3220 -360 {lab=VGCG}
+N 3500 -500 3500 -450 {lab=VDD}
+N 3500 -450 3500 -420 {lab=VDD}
+N 3500 -390 3500 -360 {lab=NSR}
+N 3440 -360 3500 -360 {lab=NSR}
 C {iopin.sym} 0 -500 0 1 {name=p6 lab=VDD}
 C {iopin.sym} 0 500 0 1 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -420 0 1 {name=M3 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -307,16 +327,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2560 0 0 0 {name=MN2 l=4u w=24u ng=6 m=1 model=sg
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -420 0 1 {name=MPD l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -420 0 0 {name=MP l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2740 300 0 0 {name=RV w=0.5e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -420 0 0 {name=MPI l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -420 0 0 {name=MPI l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -420 0 1 {name=MPIB l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 3000 -360 0 0 {name=p1 lab=ICG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -420 0 0 {name=MPR l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -420 0 0 {name=MPR l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -420 0 1 {name=MPRB l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 2960 -250 0 1 {name=p0 lab=VGCG}
-C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=CD model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 -150 0 0 {name=MRC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 0 0 1 {name=MRS l=0.2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3160 100 0 0 {name=RR2 w=1e-6 l=2.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -200 0 1 {name=MF l=0.2u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3420 -420 0 0 {name=MPS l=1u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 -420 0 0 {name=MPS l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -420 0 1 {name=MPSB l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3420 0 0 0 {name=MRD l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3440 200 0 0 {name=RR1 w=0.5e-6 l=2.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -320 0 0 {name=l1 lab=PB}
@@ -337,3 +360,6 @@ C {lab_pin.sym} 3260 -80 0 0 {name=l15 lab=VT}
 C {lab_pin.sym} 3440 0 0 0 {name=l16 lab=VSS}
 C {lab_pin.sym} 440 -420 0 0 {name=l17 lab=PV}
 C {lab_pin.sym} 1120 -420 0 0 {name=l18 lab=PV}
+C {lab_pin.sym} 3060 -420 0 1 {name=l19 lab=PB}
+C {lab_pin.sym} 3260 -420 0 1 {name=l20 lab=PB}
+C {lab_pin.sym} 3540 -420 0 1 {name=l21 lab=PB}
