@@ -20,16 +20,9 @@ T {RBC: 3 kohm, RBD / 10} 660 15 0 0 0.15 0.15 {}
 T {QGD: diode for IGM (100 uA, PTAT),
 the density of QGC and QGT} 420 530 0 0 0.15 0.15 {}
 T {RBD: 30 kohm, carries QGD's base current} 380 300 0 0 0.15 0.15 {}
-T {RED: 1.55 kohm, unit of REC and RET} 640 430 0 0 0.15 0.15 {}
 T {CBD: 0.6 pF, bias node quiet at RF} 720 310 0 0 0.15 0.15 {}
 T {QGC: gm_c, Nx = 10 at 10 IGM} 930 140 0 0 0.15 0.15 {}
-T {REC: 10 units of RED,
-150 mV, holds the ratio
-against the HBTs' mismatch} 760 330 0 0 0.15 0.15 {}
-T {CEC: 15 pF, emitter at RF ground} 940 400 0 0 0.15 0.15 {}
 T {QGT: gm_t, Nx = 3, gm_c Rs / R_D} 1130 140 0 0 0.15 0.15 {}
-T {RET: 3 units of RED} 1020 300 0 0 0.15 0.15 {}
-T {CET: 4.7 pF} 1190 240 0 0 0.15 0.15 {}
 T {MCS: shared cascode, 1.3 mA,
 own p-well} 1170 -170 0 0 0.15 0.15 {}
 T {RVC: 20 kohm, gate from VDD, keeps
@@ -89,17 +82,11 @@ N 620 280 620 350 {lab=IGM}
 N 560 280 560 290 {lab=IGM}
 N 560 350 560 380 {lab=BD}
 N 560 380 580 380 {lab=BD}
-N 620 470 620 500 {lab=VSS}
+N 620 410 620 500 {lab=VSS}
 N 700 280 700 300 {lab=IGM}
 N 700 360 700 500 {lab=VSS}
-N 920 190 920 220 {lab=EC}
-N 920 220 980 220 {lab=EC}
-N 920 280 920 500 {lab=VSS}
-N 980 280 980 500 {lab=VSS}
-N 1120 190 1120 220 {lab=ET}
-N 1120 220 1170 220 {lab=ET}
-N 1120 280 1120 500 {lab=VSS}
-N 1170 280 1170 500 {lab=VSS}
+N 920 190 920 500 {lab=VSS}
+N 1120 190 1120 500 {lab=VSS}
 N 920 60 920 130 {lab=CSN}
 N 920 60 1120 60 {lab=CSN}
 N 1120 60 1120 130 {lab=CSN}
@@ -145,10 +132,8 @@ N 400 500 460 500 {lab=VSS}
 N 460 500 620 500 {lab=VSS}
 N 620 500 700 500 {lab=VSS}
 N 700 500 920 500 {lab=VSS}
-N 920 500 980 500 {lab=VSS}
-N 980 500 1120 500 {lab=VSS}
-N 1120 500 1170 500 {lab=VSS}
-N 1170 500 1260 500 {lab=VSS}
+N 920 500 1120 500 {lab=VSS}
+N 1120 500 1260 500 {lab=VSS}
 N 1260 500 1450 500 {lab=VSS}
 C {iopin.sym} -100 -500 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -100 500 0 1 {name=p6 lab=VSS}
@@ -173,17 +158,12 @@ C {sg13g2_pr/rppd.sym} 750 100 0 0 {name=RBC w=0.5e-6 l=5.45e-6 model=rppd body=
 C {sg13g2_pr/npn13G2.sym} 600 380 0 0 {name=QGD model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 380 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/rppd.sym} 560 320 0 0 {name=RBD w=0.5e-6 l=57e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 620 440 0 0 {name=RED w=1e-6 l=5.73e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 700 330 0 0 {name=CBD model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 900 160 0 0 {name=QGC model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 920 160 0 1 {name=l9 lab=VSS}
-C {sg13g2_pr/rppd.sym} 920 250 0 0 {name=REC w=1e-6 l=5.73e-6 model=rppd body=VSS spiceprefix=X b=0 m=10}
-C {sg13g2_pr/cap_cmim.sym} 980 250 0 0 {name=CEC model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1100 160 0 0 {name=QGT model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1120 160 0 1 {name=l10 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1120 250 0 0 {name=RET w=1e-6 l=5.73e-6 model=rppd body=VSS spiceprefix=X b=0 m=3}
-C {sg13g2_pr/cap_cmim.sym} 1170 250 0 0 {name=CET model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MCS l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MCS l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1010 -200 3 0 {name=RVC w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1060 -140 0 0 {name=CVC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -110 0 1 {name=l5 lab=VSS}
