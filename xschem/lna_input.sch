@@ -25,10 +25,10 @@ T {QGC: gm_c, Nx = 10 at 10 IGM} 930 140 0 0 0.15 0.15 {}
 T {QGT: gm_t, Nx = 3, gm_c Rs / R_D} 1130 140 0 0 0.15 0.15 {}
 T {MCS: shared cascode, 1.3 mA,
 own p-well} 1170 -170 0 0 0.15 0.15 {}
-T {RVC: 20 kohm, gate from VDD, keeps
-the HBTs' VCE above 0.4 V} 830 -290 0 0 0.15 0.15 {}
-T {CVC: 2 pF, cascode gate ground} 900 -100 0 0 0.15 0.15 {}
-T {RFEED: 170 ohm, carries QGT, QGC and gm2,
+T {RVC, RVB: gate at 0.98 VDD, keeps the HBTs' VCE
+above 0.4 V and MCS saturated at 1.08 V} 760 -300 0 0 0.15 0.15 {}
+T {CVC: 2 pF, cascode gate ground} 1075 -125 0 0 0.15 0.15 {}
+T {RFEED: 150 ohm, carries QGT, QGC and gm2,
 sets the chain's gain} 1150 -440 0 0 0.15 0.15 {}
 T {CWTANK: tank wire} 1280 -250 0 0 0.15 0.15 {}
 T {MSK: 60 fingers, 15 x MSD} 410 210 0 0 0.15 0.15 {}
@@ -98,6 +98,9 @@ N 980 -500 980 -200 {lab=VDD}
 N 1040 -200 1060 -200 {lab=VCAS}
 N 1060 -200 1080 -200 {lab=VCAS}
 N 1060 -200 1060 -170 {lab=VCAS}
+N 1040 -200 1040 -180 {lab=VCAS}
+N 1040 -180 1000 -180 {lab=VCAS}
+N 1000 -180 1000 -170 {lab=VCAS}
 N 1120 -500 1120 -430 {lab=VDD}
 N 1120 -370 1120 -300 {lab=TANK}
 N 1120 -300 1120 -230 {lab=TANK}
@@ -164,10 +167,12 @@ C {lab_pin.sym} 920 160 0 1 {name=l9 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1100 160 0 0 {name=QGT model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1120 160 0 1 {name=l10 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MCS l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1010 -200 3 0 {name=RVC w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1010 -200 3 0 {name=RVC w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1060 -140 0 0 {name=CVC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -110 0 1 {name=l5 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1120 -400 0 0 {name=RFEED w=10e-6 l=6.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -140 0 0 {name=RVB w=0.5e-6 l=477e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -110 0 0 {name=l11 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1120 -400 0 0 {name=RFEED w=10e-6 l=5.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 1260 -250 0 0 {name=CWTANK model=cparasitic C=15f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 230 0 0 {name=MSK l=0.2u w=60u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 230 0 0 {name=l6 lab=VSS}
