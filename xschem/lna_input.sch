@@ -13,7 +13,7 @@ matched input near 50 ohm} 190 0 0 0 0.15 0.15 {}
 T {RD: 150 ohm, R_D = Rs gm_c / gm_t} 190 -150 0 0 0.15 0.15 {}
 T {CWCGD: CG drain wire} 500 50 0 0 0.15 0.15 {}
 T {CGT: 0.5 pF, bottom plate on the base side} 500 -100 0 0 0.15 0.15 {}
-T {RBT: 10 kohm, RBD / 3, base drop as RBD's} 810 -75 0 0 0.15 0.15 {}
+T {RBT: 4.3 kohm, RBD / 7, base drop as RBD's} 810 -75 0 0 0.15 0.15 {}
 T {CWCGS: CG source wire} 470 170 0 0 0.15 0.15 {}
 T {CGC: 2 pF, bottom plate on the base side} 640 200 0 0 0.15 0.15 {}
 T {RBC: 3 kohm, RBD / 10} 660 15 0 0 0.15 0.15 {}
@@ -22,7 +22,10 @@ the density of QGC and QGT} 420 530 0 0 0.15 0.15 {}
 T {RBD: 30 kohm, carries QGD's base current} 380 300 0 0 0.15 0.15 {}
 T {CBD: 0.6 pF, bias node quiet at RF} 720 310 0 0 0.15 0.15 {}
 T {QGC: gm_c, Nx = 10 at 10 IGM} 930 140 0 0 0.15 0.15 {}
-T {QGT: gm_t, Nx = 3, gm_c Rs / R_D} 1130 140 0 0 0.15 0.15 {}
+T {QGT: gm_t, Nx = 7 with RET,
+gm_c Rs / R_D} 1130 130 0 0 0.15 0.15 {}
+T {RET: 30 ohm, gm_t RE near 0.5, holds QGT's
+third order and mean current at large swing} 1140 250 0 0 0.15 0.15 {}
 T {MCS: shared cascode, 1.3 mA,
 own p-well} 1170 -170 0 0 0.15 0.15 {}
 T {RVC, RVB: gate at 0.98 VDD, keeps the HBTs' VCE
@@ -86,7 +89,8 @@ N 620 410 620 500 {lab=VSS}
 N 700 280 700 300 {lab=IGM}
 N 700 360 700 500 {lab=VSS}
 N 920 190 920 500 {lab=VSS}
-N 1120 190 1120 500 {lab=VSS}
+N 1120 190 1120 220 {lab=ET}
+N 1120 280 1120 500 {lab=VSS}
 N 920 60 920 130 {lab=CSN}
 N 920 60 1120 60 {lab=CSN}
 N 1120 60 1120 130 {lab=CSN}
@@ -154,7 +158,7 @@ C {lab_pin.sym} 480 -40 0 0 {name=l2 lab=CGD}
 C {sg13g2_pr/cap_cpara.sym} 480 0 0 0 {name=CWCGD model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 480 30 0 0 {name=l3 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 560 -40 3 0 {name=CGT model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 800 10 2 1 {name=RBT w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 10 2 1 {name=RBT w=0.5e-6 l=8.14e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 460 150 0 0 {name=CWCGS model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 700 160 3 0 {name=CGC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 750 100 0 0 {name=RBC w=0.5e-6 l=5.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -164,8 +168,9 @@ C {sg13g2_pr/rppd.sym} 560 320 0 0 {name=RBD w=0.5e-6 l=57e-6 model=rppd body=VS
 C {sg13g2_pr/cap_cmim.sym} 700 330 0 0 {name=CBD model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 900 160 0 0 {name=QGC model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 920 160 0 1 {name=l9 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1100 160 0 0 {name=QGT model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 1100 160 0 0 {name=QGT model=npn13G2 spiceprefix=X Nx=7}
 C {lab_pin.sym} 1120 160 0 1 {name=l10 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1120 250 0 0 {name=RET w=10e-6 l=0.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MCS l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1010 -200 3 0 {name=RVC w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1060 -140 0 0 {name=CVC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
