@@ -31,7 +31,7 @@ own p-well} 1170 -170 0 0 0.15 0.15 {}
 T {RVC, RVB: gate at 0.98 VDD, keeps the HBTs' VCE
 above 0.4 V and MCS saturated at 1.08 V} 760 -300 0 0 0.15 0.15 {}
 T {CVC: 2 pF, cascode gate ground} 1075 -125 0 0 0.15 0.15 {}
-T {RFEED: 142 ohm, carries QGT, QGC and gm2,
+T {RFEED: 150 ohm, carries QGT, QGC and gm2,
 sets the chain's gain} 1150 -440 0 0 0.15 0.15 {}
 T {CWTANK: tank wire} 1280 -250 0 0 0.15 0.15 {}
 T {MSK: 60 fingers, 15 x MSD} 410 210 0 0 0.15 0.15 {}
@@ -177,7 +177,7 @@ C {sg13g2_pr/cap_cmim.sym} 1060 -140 0 0 {name=CVC model=cap_cmim w=36e-6 l=36e-
 C {lab_pin.sym} 1060 -110 0 1 {name=l5 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1000 -140 0 0 {name=RVB w=0.5e-6 l=477e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -110 0 0 {name=l11 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1120 -400 0 0 {name=RFEED w=10e-6 l=5.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1120 -400 0 0 {name=RFEED w=10e-6 l=5.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 1260 -250 0 0 {name=CWTANK model=cparasitic C=15f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 230 0 0 {name=MSK l=0.2u w=60u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 230 0 0 {name=l6 lab=VSS}
