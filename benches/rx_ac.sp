@@ -45,7 +45,8 @@ ac lin 17 2.40g 2.48g
 wrdata band.txt v(rx) v(ant)
 alter @vant[acmag] = 0
 alter @itank[acmag] = 1
-ac lin 541 0.6g 6g
+* to 10 GHz, since the tank's Q is under 1 and its upper 3 dB point can lie above 6 GHz
+ac lin 941 0.6g 10g
 wrdata tank.txt v(xdut.xcore.tank)
 alter @itank[acmag] = 0
 alter @idrain[acmag] = 1
