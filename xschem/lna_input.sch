@@ -13,12 +13,13 @@ matched input near 50 ohm} 190 0 0 0 0.15 0.15 {}
 T {RD: 150 ohm, R_D = Rs gm_c / gm_t} 190 -150 0 0 0.15 0.15 {}
 T {CWCGD: CG drain wire} 500 50 0 0 0.15 0.15 {}
 T {CGT: 0.5 pF, bottom plate on the base side} 500 -100 0 0 0.15 0.15 {}
-T {RBT: 4.3 kohm, RBD / 7, base drop as RBD's} 810 -75 0 0 0.15 0.15 {}
+T {RBT: 6.7 kohm, RBD / 4.5, as QGT carries
+4.5 times QGD's current} 810 -75 0 0 0.15 0.15 {}
 T {CWCGS: CG source wire} 470 170 0 0 0.15 0.15 {}
 T {CGC: 2 pF, bottom plate on the base side} 640 200 0 0 0.15 0.15 {}
 T {RBC: 3 kohm, RBD / 10} 660 15 0 0 0.15 0.15 {}
 T {QGD: diode for IGM (100 uA, PTAT),
-the density of QGC and QGT} 420 530 0 0 0.15 0.15 {}
+the density of QGC} 420 530 0 0 0.15 0.15 {}
 T {RBD: 30 kohm, carries QGD's base current} 380 300 0 0 0.15 0.15 {}
 T {CBD: 0.6 pF, bias node quiet at RF} 720 310 0 0 0.15 0.15 {}
 T {QGC: gm_c, Nx = 10 at 10 IGM} 930 140 0 0 0.15 0.15 {}
@@ -158,7 +159,7 @@ C {lab_pin.sym} 480 -40 0 0 {name=l2 lab=CGD}
 C {sg13g2_pr/cap_cpara.sym} 480 0 0 0 {name=CWCGD model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 480 30 0 0 {name=l3 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 560 -40 3 0 {name=CGT model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 800 10 2 1 {name=RBT w=0.5e-6 l=8.14e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 10 2 1 {name=RBT w=0.5e-6 l=12.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 460 150 0 0 {name=CWCGS model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 700 160 3 0 {name=CGC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 750 100 0 0 {name=RBC w=0.5e-6 l=5.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
