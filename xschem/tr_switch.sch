@@ -74,17 +74,17 @@ C {ipin.sym} 450 -90 1 0 {name=p8 lab=GLB}
 C {iopin.sym} -300 400 0 1 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 3 0 {name=Mtx
 l=0.13u
-w=130u
-ng=26
+w=110u
+ng=22
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 0 -20 3 0 {name=l4 lab=VSS}
-T {Mtx: 130 um, about 4.8 ohm on at tt,
-so TX to ANT stays near 0.7 dB
-with the pad and the divider's
-1.4 kohm load on TX} -60 -120 0 0 0.15 0.15 {}
+T {Mtx: 110 um, about 5.5 ohm on at tt,
+0.77 dB TX to ANT (0.96 ss_hot) with
+the pad and the divider's load; its
+off capacitance sits on ANT in RX} -60 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 3 0 {name=Mrx
 l=0.13u
 w=100u
@@ -105,32 +105,34 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {Mtxsh: 40 um like Mrxsh,
+T {Mtxsh: 40 um, about 15 ohm on,
 kept small because it
 loads TX when off} -340 130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 0 0 {name=Mrxsh
 l=0.13u
-w=40u
-ng=8
+w=25u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {Mrxsh: 40 um, about 16 ohm on,
-enough for 40 dB isolation
-and light on RXS when off} 540 120 0 0 0.15 0.15 {}
+T {Mrxsh: 25 um, about 24 ohm on,
+the narrowest that keeps 45 dB
+isolation and the loopback's
+leakage 40 dB down} 540 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 -230 3 0 {name=Mlb
 l=0.13u
-w=100u
-ng=20
+w=50u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 450 -250 3 0 {name=l20 lab=VSS}
-T {Mlb: 100 um, the same device
-and gate drive as Mrx so the
-loopback loss tracks} 480 -330 0 0 0.15 0.15 {}
+T {Mlb: 50 um, half of Mrx to take
+its off capacitance off RXS; its
+12 ohm on adds to the loopback
+source, which the scale absorbs} 480 -330 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 80 2 0 {name=Rgtx
 w=0.5e-6
 l=19.2e-6
@@ -199,8 +201,8 @@ m=1
 }
 C {lab_pin.sym} 60 -170 1 0 {name=l34 lab=VSS}
 T {R1 1.34 kohm, R2 45 ohm: 30 dB
-from TX, and R2 || (R1 + 50) plus
-Mlb on is near 50 ohm at RXS} -90 -330 0 0 0.15 0.15 {}
+from TX; R2 || (R1 + 50) plus Mlb
+on is about 55 ohm at RXS} -90 -330 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 200 60 0 0 {name=Rant
 w=0.5e-6
 l=38.6e-6
