@@ -12,6 +12,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 CTRL := $(BUILD)/ctrl/huia_ctrl.spice
+CTRL_HOLD := $(BUILD)/ctrl/huia_ctrl_rx_hold.inc
+
+# the RECEIVE state of rtl/huia_ctrl.sv, held for the trim search of the benches with the logic
+RX_LEVELS := tx_on=0 txsh_on=1 rx_on=1 rxsh_on=0 lb_on=0 det_en=0 dwell=0 leaving=0
 
 # figures shown by the typical run
 TYPICAL := rx_ac rx_noise rx_tran loopback power
@@ -34,7 +38,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*" >&2; exit 1; }
 
-ctrl: $(CTRL)
+ctrl: $(CTRL) $(CTRL_HOLD)
 
 $(BUILD)/ctrl/huia_ctrl.v: rtl/huia_ctrl.sv scripts/synth_ctrl.tcl
 	@mkdir -p $(@D)
@@ -42,6 +46,9 @@ $(BUILD)/ctrl/huia_ctrl.v: rtl/huia_ctrl.sv scripts/synth_ctrl.tcl
 
 $(CTRL): $(BUILD)/ctrl/huia_ctrl.v scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $(KIT_CELLS) $@
+
+$(CTRL_HOLD): $(CTRL) scripts/ctrl_hold.py
+	$(PYTHON) scripts/ctrl_hold.py $< xdut.xctrl $@ $(RX_LEVELS)
 
 # Run benches with signoff sim and print every figure: $(1) configuration, $(2) benches,
 # $(3) corners, $(4) name of the run. signoff sim exits non-zero on a missed row too, so make

@@ -10,13 +10,14 @@ loopback: whole chain with its logic; RX gain at 2.45 GHz, then DET with the loo
 .option method=trap trtol=2 klu
 .include chain.inc
 
-* The trim search sees the logic-free copy alone and the transient the chain with its logic
-* alone, since an unpowered copy would still cost its share of every time step.
+xdut ant tx rx det mode0 mode1 tune0 tune1 tune2 clk rst_n vdd 0 huia_front
+
+* The trim search runs on this chain at an operating point with the reset released and the
+* state register held in RX. A .nodeset does not survive the gmin stepping that the chain's
+* operating point needs, so resistors hold the register, and the transient goes without them.
 .param search=1
 .if (search == 1)
-.include search_copy.inc
-.else
-xdut ant tx rx det mode0 mode1 tune0 tune1 tune2 clk rst_n vdd 0 huia_front
+.include $ROOT/build/ctrl/huia_ctrl_rx_hold.inc
 .endif
 
 * ANT: -40 dBm (6.32 mV EMF), the level that the loopback gives RXS, while the chain is in RX,
@@ -38,7 +39,7 @@ btx tx_src tx_ac v = 0.2*sin(6.283185307*2.45g*time)*(time > {tx_on})
 
 * 32 MHz clock, reset and mode through kit buffers; MODE moves half a cycle after an edge
 vclk clk_in 0 dc 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
-vrst rst_in 0 dc 0 pwl(0 0 40n 0 40.1n {vdd})
+vrst rst_in 0 dc {vdd} pwl(0 0 40n 0 40.1n {vdd})
 vmode0 mode0_in 0 dc 0 pwl(0 0 {mode_on} 0 {mode_on+0.1n} {vdd})
 vmode1 mode1_in 0 dc 0 pwl(0 0 165.6n 0 165.7n {vdd})
 xclk clk clk_in vdrv 0 sg13g2_buf_4
@@ -47,9 +48,22 @@ xmode0 mode0 mode0_in vdrv 0 sg13g2_buf_1
 xmode1 mode1 mode1_in vdrv 0 sg13g2_buf_1
 
 .control
-save v(search_rx)
+save v(rx) v(vdd) v(xdut.gtx) v(xdut.gtxsh) v(xdut.grx) v(xdut.grxsh) v(xdut.glb) v(xdut.det_en)
 
-* trim search on the logic-free copy, since the logic sits in reset at the operating point
+* the switch and detector levels that the search sees
+op
+let state = vector(7)
+let state[0] = v(vdd)
+let state[1] = v(xdut.gtx)
+let state[2] = v(xdut.gtxsh)
+let state[3] = v(xdut.grx)
+let state[4] = v(xdut.grxsh)
+let state[5] = v(xdut.glb)
+let state[6] = v(xdut.det_en)
+echo $&state > search_state.txt
+setplot const
+
+* trim search: the code with the largest gain at 2.45 GHz
 let code = 0
 let best = -1
 let best_gain = 0
@@ -57,7 +71,7 @@ while code < 8
   alterparam code = $&code
   reset
   ac lin 1 2.45g 2.45g
-  let gain_now = mag(v(search_rx))
+  let gain_now = mag(v(rx))
   set gain_text = "$&gain_now"
   setplot const
   let gain_code = $gain_text

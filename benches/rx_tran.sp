@@ -7,9 +7,15 @@ rx_tran: whole chain with its logic, TX to RX, then a -50 dBm tone at ANT
 * off the tone at the steps it would choose.
 .option method=trap trtol=1
 .include chain.inc
-.include search_copy.inc
 
 xdut ant tx rx det mode0 mode1 tune0 tune1 tune2 clk rst_n vdd 0 huia_front
+
+* The trim search runs on this chain at an operating point with the reset released and the
+* state register held in RX, as in the loopback bench; the transient goes without the hold.
+.param search=1
+.if (search == 1)
+.include $ROOT/build/ctrl/huia_ctrl_rx_hold.inc
+.endif
 
 * -50 dBm available from 50 ohm is a 2 mV EMF; it starts once the logic holds RX
 vant ant_src 0 dc 0 ac 1 sin(0 2m 2.45g 420n)
@@ -17,7 +23,7 @@ vtx tx_src 0 dc 0
 
 * 32 MHz clock, reset and mode through kit buffers; MODE leaves TX half a cycle after an edge
 vclk clk_in 0 dc 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
-vrst rst_in 0 dc 0 pwl(0 0 40n 0 40.1n {vdd})
+vrst rst_in 0 dc {vdd} pwl(0 0 40n 0 40.1n {vdd})
 vmode0 mode0_in 0 dc {vdd} pwl(0 {vdd} 265.6n {vdd} 265.7n 0)
 vmode1 mode1_in 0 dc 0
 xclk clk clk_in vdrv 0 sg13g2_buf_4
@@ -26,9 +32,22 @@ xmode0 mode0 mode0_in vdrv 0 sg13g2_buf_1
 xmode1 mode1 mode1_in vdrv 0 sg13g2_buf_1
 
 .control
-save v(search_rx) v(rx) v(ant_src) v(xdut.grx) v(xdut.grxsh) v(xdut.gtx) v(xdut.gtxsh) v(xdut.glb)
+save v(rx) v(ant_src) v(vdd) v(xdut.grx) v(xdut.grxsh) v(xdut.gtx) v(xdut.gtxsh) v(xdut.glb) v(xdut.det_en)
 
-* trim search on the logic-free copy, since the logic sits in reset at the operating point
+* the switch and detector levels that the search sees
+op
+let state = vector(7)
+let state[0] = v(vdd)
+let state[1] = v(xdut.gtx)
+let state[2] = v(xdut.gtxsh)
+let state[3] = v(xdut.grx)
+let state[4] = v(xdut.grxsh)
+let state[5] = v(xdut.glb)
+let state[6] = v(xdut.det_en)
+echo $&state > search_state.txt
+setplot const
+
+* trim search: the code with the largest gain at 2.45 GHz
 let code = 0
 let best = -1
 let best_gain = 0
@@ -36,7 +55,7 @@ while code < 8
   alterparam code = $&code
   reset
   ac lin 1 2.45g 2.45g
-  let gain_now = mag(v(search_rx))
+  let gain_now = mag(v(rx))
   set gain_text = "$&gain_now"
   setplot const
   let gain_code = $gain_text
@@ -51,8 +70,8 @@ let search_gain_db = db(2*best_gain)
 echo "search_gain_db = $&search_gain_db"
 
 alterparam code = $&best
+alterparam search = 0
 reset
-alter @vsearch[dc] = 0
 tran 10p 460n 420n 1n
 meas tran rx_gate_v find v(xdut.grx) at=430n
 meas tran rxsh_gate_v find v(xdut.grxsh) at=430n

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from meas.p1db import fundamental
+from meas.search_state import check_receive
 from meas.wrdata import BenchDataError, read, show
 
 FREQUENCY_HZ = 2.45e9
@@ -60,6 +61,7 @@ def read_scale(path=SCALE_FILE):
 
 
 def measure(folder):
+    check_receive(Path(folder) / "search_state.txt")
     table = read(Path(folder) / "loopback.txt", ["rx", "emf", "det"])
     time = table["scale"]
     if np.any(np.diff(time) <= 0):

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from meas.p1db import fundamental
+from meas.search_state import check_receive
 from meas.wrdata import BenchDataError, read, show
 
 FREQUENCY_HZ = 2.45e9
@@ -23,6 +24,7 @@ def gain_db(time, emf, output, settle, frequency=FREQUENCY_HZ):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    check_receive(folder / "search_state.txt")
     table = read(folder / "tone.txt", ["rx", "emf"])
     show("gain_db", gain_db(table["scale"], table["emf"], table["rx"], table["scale"][0] + SETTLE_S))
 
