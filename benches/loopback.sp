@@ -12,9 +12,10 @@ loopback: whole chain with its logic; RX gain at 2.45 GHz, then DET with the loo
 
 xdut ant tx rx det mode0 mode1 tune0 tune1 tune2 clk rst_n vdd 0 huia_front
 
-* The trim search runs on this chain at an operating point with the reset released and the
-* state register held in RX. A .nodeset does not survive the gmin stepping that the chain's
-* operating point needs, so resistors hold the register, and the transient goes without them.
+* The trim search runs on this chain at an operating point where the reset is released and the
+* state register is held in RX. A .nodeset does not survive the gmin stepping that the chain's
+* operating point needs, so bench resistors hold the register. With search cleared the hold
+* goes and the reset's DC level falls, so the transient starts in reset as before.
 .param search=1
 .if (search == 1)
 .include $ROOT/build/ctrl/huia_ctrl_rx_hold.inc
@@ -39,7 +40,7 @@ btx tx_src tx_ac v = 0.2*sin(6.283185307*2.45g*time)*(time > {tx_on})
 
 * 32 MHz clock, reset and mode through kit buffers; MODE moves half a cycle after an edge
 vclk clk_in 0 dc 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
-vrst rst_in 0 dc {vdd} pwl(0 0 40n 0 40.1n {vdd})
+vrst rst_in 0 dc {vdd*search} pwl(0 0 40n 0 40.1n {vdd})
 vmode0 mode0_in 0 dc 0 pwl(0 0 {mode_on} 0 {mode_on+0.1n} {vdd})
 vmode1 mode1_in 0 dc 0 pwl(0 0 165.6n 0 165.7n {vdd})
 xclk clk clk_in vdrv 0 sg13g2_buf_4
@@ -61,15 +62,23 @@ let state[4] = v(xdut.grxsh)
 let state[5] = v(xdut.glb)
 let state[6] = v(xdut.det_en)
 echo $&state > search_state.txt
+let high = v(vdd)
+set high_text = "$&high"
 setplot const
+let high = $high_text
 
-* trim search: the code with the largest gain at 2.45 GHz
+* trim search: the code with the largest gain at 2.45 GHz. The code's sources are set
+* directly, because a reset for each code reloads the kit and cost 11 s at ss_cold.
 let code = 0
 let best = -1
 let best_gain = 0
 while code < 8
-  alterparam code = $&code
-  reset
+  let level = high*(code - 2*floor(code/2))
+  alter @vtune0[dc] = $&level
+  let level = high*(floor(code/2) - 2*floor(code/4))
+  alter @vtune1[dc] = $&level
+  let level = high*floor(code/4)
+  alter @vtune2[dc] = $&level
   ac lin 1 2.45g 2.45g
   let gain_now = mag(v(rx))
   set gain_text = "$&gain_now"
