@@ -9,6 +9,9 @@ loopback: whole chain with its logic; RX gain at 2.45 GHz, then DET with the loo
 .include $ROOT/build/ctrl/huia_ctrl.spice
 .option method=trap trtol=2 klu
 .include chain.inc
+* rx_ac's gate drivers drive nothing here. ngspice draws mismatch in netlist order, so with
+* them in rx_ac's place a mismatch sample is the same chip as in rx_ac and rx_noise.
+.include rx_mode.inc
 
 xdut ant tx rx det mode0 mode1 tune0 tune1 tune2 clk rst_n vdd 0 huia_front
 

@@ -10,6 +10,8 @@ xdet RX DET DET_EN idet VDD VSS detector
 
 * the whole IP
 .subckt huia_front ANT TX RX DET MODE0 MODE1 TUNE0 TUNE1 TUNE2 CLK RST_N VDD VSS
-xctrl CLK RST_N MODE0 MODE1 gtx gtxsh grx grxsh glb det_en VDD VSS huia_ctrl
+* The RF chain comes first, so that a mismatch sample draws its devices in the same order
+* as in the benches of huia_rf alone.
 xrf ANT TX RX DET TUNE0 TUNE1 TUNE2 gtx gtxsh grx grxsh glb det_en VDD VSS huia_rf
+xctrl CLK RST_N MODE0 MODE1 gtx gtxsh grx grxsh glb det_en VDD VSS huia_ctrl
 .ends huia_front
