@@ -1,5 +1,5 @@
 rx_tran: whole chain with its logic, TX to RX, then a -50 dBm tone at ANT
-* Runs in about 75 s at tt and 140 s at ss_cold on one core.
+* Runs in about 90 s at tt and 160 s at ss_cold on one core.
 .include ../spice/huia_front.spice
 .include ../spice/lna_core.spice
 .include $ROOT/build/ctrl/huia_ctrl.spice
