@@ -217,12 +217,13 @@ det_law circuit as above.
 Neither was adopted. A window of ±0.2 V at DO needs either a readout with less offset per
 gain, as in the fourth attempt, or a pad stage with more headroom above DO.
 
-**The trim search sees another chip in a mismatch sample (open).** The loopback bench picks
+**The trim search sees another chip in a mismatch sample (mended in the third cut).** The loopback bench picks
 the code on its logic-free copy of the chain. In a mismatch run that copy gets its own draw, so
 the code is picked on another chip than the one that is measured. At tt sample 9 of the CI run
 of 6230e84 the copy's gain was 13.48 dB, and the measured chain gave 14.52 dB at that code. The
 tracking figure still compares the measured chain's DET change with that chain's own gain, so
-it stands. The picked code is not always the measured chain's best, though.
+it stands. The picked code is not always the measured chain's best, though. The search now
+runs on the measured chain (section "Trim search on the measured chain").
 
 **DET too slow for a short loopback bench.** The rppd divider on the pad gave a time
 constant of 33 to 47 ns with the 1 pF pad, so the bench waited 250 ns with the TX tone on.
@@ -368,6 +369,84 @@ with the low-side rppd, so gm_t and gm_c carry 3 mA and the 220 ohm tank feed dr
 to 0.47 V. The cascode is then 76 mV into triode. A 200 ohm feed brings ss_hot to 51 mV of
 margin but does not mend ff_hot, which is unmet. Biasing gm_t and gm_c from a current that
 holds I·R instead of gm would keep the feed's drop, at the cost of their gm over corners.
+
+## LNA input stage, third cut
+
+gm_c and gm_t are npn13G2 HBTs in this cut. The figures below come from
+`signoff sim signoff/huia_front.toml BENCH --corner CORNER` runs made while the stage was
+designed, with IGM driven by a behavioural PTAT source of 100 uA at 27 C in a scratch copy of
+the bench, because the bias cell's HBT core was being built at the same time. The whole
+chain's figures for the merged design are in the README.
+
+**VCE of 0.37 V with a plain swap.** gm_c at Nx = 10 and gm_t at Nx = 3 under the old
+cascode left the collectors at 0.37 V, below the model's 0.4 V floor, and the gain came to
+19.8 dB. The cascode MCS now sits in its own p-well at 120 um with its gate at 0.98·VDD, and
+the HBTs keep 0.41 V or more at every corner.
+
+**A wider CG did not lower the real part.** The quarter more gm of the plan (200 and 280 um
+against 160 um) moved the input only from 52.6 to 52.3 ohm and added up to 0.1 pF. The real
+part was set by the CG gate's swing on the 2 pF VGCG capacitor, worth about 7 ohm, and by
+Cin's series reactance. CD is now 10 pF and Cin 18 pF (110 um), which gave 48 ohm at tt.
+The CG stays at 160 um.
+
+**The CG's current fully from the constant-gm cell (tried, dropped).** From PB alone the CG
+drew 3.55 mA at ff_hot and went 18 mV into triode. The CG current now comes half from PV
+(VDD over rppd) and half from PB. Mixes of 30, 50 and 70 % from PB all left the real part
+between about 42 ohm (ff_cold) and 58 ohm (ss_cold), so the 45 to 58 ohm window of the plan
+is missed at ff_cold at RXS by every mix. S11 is met all the same.
+
+**A larger gm_c (tried, dropped).** gm_c at 15 emitters and 1.5 mA brought its noise line
+from 1.0 to 0.63, but added 0.09 pF at RXS, which S11 cannot take.
+
+**HBT mirror mismatch of 11 % against 2 %.** The kit's HBT mismatch model draws each
+instance's emitter area with 10 % sigma whatever its Nx, so no emitter ratio can make the
+diode-to-gm_c mirror match to 2 %. 150 mV of emitter degeneration brought gm_c's current to
+2.4 % sigma, but left VCE at 0.20 V at ss_hot and 1.08 V and lifted IGM to 0.98 V at
+ss_cold. 55 mV gave 4 % with VCE at 0.37 V. Both were dropped, and gm_c's current spreads
+0.78 to 1.19 mA over the 16 samples at tt. The sink's diode MSD went from one finger to four
+with 440 ohm under it, which took the sink's sigma from 4.8 % to 3.0 %.
+
+**Tank feed against the tank's 3 dB points.** A 137 ohm feed gave 15.5 dB but a Q of 0.68,
+and in one mismatch sample rx_ac found no 3 dB points inside its 6 GHz sweep, which voided
+the run. The feed is 150 ohm and rx_ac's tank sweep now runs to 10 GHz.
+
+**Cascode margin at ff_hot.** With gm_t at 0.45 mA MCS has 35 mV over Vdsat at ff_hot and
+1.08 V. A 142 ohm feed restored 50 mV but lost a mismatch sample's tank, and a wider MCS did
+not help, because the margin is about Vth less the feed's drop. It stays in the headroom row.
+
+**LNA P1dB at ff_cold gave no value.** Without degeneration gm_t expanded by 1 dB at ff_cold,
+and lna_p1db's sweep to -14 dBm never reached a 1 dB compression point. gm_t is now Nx = 7
+over 30 ohm, near the third-order null, which gives -20.6 dBm at ff_cold and -31.4 dBm at
+ss_cold against -29.9 dBm in the second cut.
+
+## T/R switch, third cut
+
+**Mrxsh narrower than 25 um.** At 20 um the loopback leakage with Mlb off fell to 39.2 dB at
+ss_hot against the 40 dB budget, and at 10 um to 36.5 dB, for only 3.5 fF less at the input.
+Mrxsh is 25 um. Mtx at 110 um and Mlb at 50 um took 9 and 18 to 22 fF off the input, about
+half of what the plan expected.
+
+**A narrower Mlb moved the tracking at the hot corners.** Mlb at 50 um raised the loopback
+source from 49 to 55 ohm at tt and 64 ohm at ss_hot. With the second-cut detector the
+tracking error moved by 0.14 dB at ss_hot and 0.15 dB at ff_hot, inside the plan's 0.2 dB.
+
+## Trim search on the measured chain
+
+**.nodeset lost the logic's state.** The chain's operating point always needs gmin stepping,
+which starts from a large gmin and drops the nodesets, so the state register came out in
+ISOLATE or in a mix of states. The search now holds each flop's storage node at its RX level
+through 100 ohm, from an include that `scripts/ctrl_hold.py` writes from the built logic and
+that the deck loads only while it searches.
+
+**The transient also started with the reset released.** The reset source's DC value (used
+for the operating point) was the search's. It is now `dc {vdd*search}`, so the transient
+starts in reset as before.
+
+**The same seed gave another chip.** ngspice draws mismatch in netlist order, so the
+loopback deck, with the logic where rx_ac has its six gate drivers, drew sample N as another
+chip than rx_ac's sample N (it picked codes 0, 1 and 4 where rx_ac picked 2, 0 and 3). The
+RF chain now comes first in huia_front, and loopback includes rx_ac's gate drivers in the
+same place. The picks and the gains then agree with rx_ac's to 0.001 dB.
 
 ## Gyrator, second cut
 
