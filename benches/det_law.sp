@@ -6,6 +6,9 @@ xdet rx det en idet vddd 0 detector
 vdd vdd 0 {vdd}
 vddd vddd vdd dc 0
 
+* IGM's load: the diode of gm_c and gm_t in lna_input
+xdgm igm igm 0 0 npn13G2 Nx=1
+
 * the gyrator's and the follower's bias inputs
 xmgyr igyr igyr 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xmbuf ibuf ibuf 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias_cgm: constant-gm core with start-up, ICG set by VDD over RV through an opamp loop, CG gate from a replica finger on its sink} 0 -620 0 0 0.25 0.25 {}
+T {bias_cgm: constant-gm core with start-up, ICG set by VDD over RV through an opamp loop, CG gate from a replica finger on its sink, and an HBT cell for IGM and IDET} 0 -620 0 0 0.25 0.25 {}
 T {constant-gm core} 40 -470 0 0 0.2 0.2 {}
 T {M3: pMOS diode of the loop, 24 um
 so PB leaves M2 and MT headroom} -20 -370 0 0 0.15 0.15 {}
@@ -17,10 +17,6 @@ T {M5: IGYR from PV,
 16 uA, flat over
 temperature} 480 -240 0 0 0.15 0.15 {}
 T {M6: IBUF, 20 uA} 660 -240 0 0 0.15 0.15 {}
-T {M7: IDET, 20 uA} 840 -240 0 0 0.15 0.15 {}
-T {M8: 70 % of IGM from PB,
-M9 30 % from PV, so the feed
-drops less at ff_hot} 1020 -240 0 0 0.15 0.15 {}
 T {start-up} 1160 -470 0 0 0.2 0.2 {}
 T {MS1: injects PB to NB while S is high} 1150 -50 0 0 0.15 0.15 {}
 T {CS: 0.1 pF, lifts S with a fast supply ramp} 1300 -130 0 0 0.15 0.15 {}
@@ -128,21 +124,6 @@ N 700 -450 700 -420 {lab=VDD}
 N 700 -390 700 -360 {lab=IBUF}
 N 700 -360 740 -360 {lab=IBUF}
 N 660 -420 660 -320 {lab=PB}
-N 880 -500 880 -450 {lab=VDD}
-N 880 -450 880 -420 {lab=VDD}
-N 880 -390 880 -360 {lab=IDET}
-N 880 -360 920 -360 {lab=IDET}
-N 840 -420 840 -320 {lab=PB}
-N 1060 -500 1060 -450 {lab=VDD}
-N 1060 -450 1060 -420 {lab=VDD}
-N 1060 -390 1060 -360 {lab=IGM}
-N 1060 -360 1100 -360 {lab=IGM}
-N 1100 -360 1180 -360 {lab=IGM}
-N 1180 -390 1180 -360 {lab=IGM}
-N 1180 -500 1180 -450 {lab=VDD}
-N 1180 -450 1180 -420 {lab=VDD}
-N 1120 -420 1140 -420 {lab=PV}
-N 1020 -420 1020 -320 {lab=PB}
 N 1240 -320 1240 -180 {lab=PB}
 N 320 -260 1140 -260 {lab=NB}
 N 1140 -260 1140 -80 {lab=NB}
@@ -283,11 +264,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 -420 0 0 {name=M5 l=1u w=20u ng=5 m=1 model=s
 C {opin.sym} 560 -360 0 0 {name=p3 lab=IGYR}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 0 {name=M6 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 740 -360 0 0 {name=p4 lab=IBUF}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -420 0 0 {name=M7 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {opin.sym} 920 -360 0 0 {name=p5 lab=IDET}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -420 0 0 {name=M8 l=1u w=16.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {opin.sym} 1100 -360 0 0 {name=p2 lab=IGM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -420 0 0 {name=M9 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -150 0 1 {name=MS1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1360 -220 0 0 {name=CS model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -200 0 1 {name=MSP l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -336,4 +312,214 @@ C {lab_pin.sym} 3160 0 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 3260 -80 0 0 {name=l15 lab=VT}
 C {lab_pin.sym} 3440 0 0 0 {name=l16 lab=VSS}
 C {lab_pin.sym} 440 -420 0 0 {name=l17 lab=PV}
-C {lab_pin.sym} 1120 -420 0 0 {name=l18 lab=PV}
+N 3800 -500 3800 -450 {}
+N 3800 -450 3800 -420 {}
+N 3960 -500 3960 -450 {}
+N 3960 -450 3960 -420 {}
+N 3800 -390 3800 40 {}
+N 3800 40 3800 70 {}
+N 3760 100 3760 40 {}
+N 3760 40 3800 40 {}
+N 3800 40 3880 40 {}
+N 3880 40 3880 100 {}
+N 3880 100 3920 100 {}
+N 3800 130 3800 100 {}
+N 3800 130 3800 500 {}
+N 3920 -420 3920 -360 {}
+N 3920 -360 3960 -360 {}
+N 3960 -390 3960 -360 {}
+N 3960 -360 3960 70 {}
+N 3960 130 3960 170 {}
+N 3960 230 3960 500 {}
+N 4060 -220 4060 500 {}
+N 4160 -500 4160 -450 {}
+N 4160 -450 4160 -420 {}
+N 4160 -390 4160 -360 {}
+N 4160 -360 4200 -360 {}
+N 4320 -500 4320 -450 {}
+N 4320 -450 4320 -420 {}
+N 4440 -500 4440 -450 {}
+N 4440 -450 4440 -420 {}
+N 4360 -420 4400 -420 {}
+N 4400 -420 4400 -360 {}
+N 4400 -360 4440 -360 {}
+N 4440 -390 4440 -360 {}
+N 4320 -390 4320 -300 {}
+N 4320 -300 4320 -200 {}
+N 4440 -360 4440 -200 {}
+N 4320 -140 4320 -100 {}
+N 4320 -100 4380 -100 {}
+N 4380 -100 4440 -100 {}
+N 4440 -100 4440 -140 {}
+N 4380 -50 4380 -20 {}
+N 4380 -20 4380 500 {}
+N 4380 -100 4380 -80 {}
+N 4260 -390 4260 -500 {}
+N 4260 -330 4260 -300 {}
+N 4260 -300 4320 -300 {}
+N 4580 -500 4580 -450 {}
+N 4580 -450 4580 -420 {}
+N 4580 -390 4580 -170 {}
+N 4580 -170 4580 170 {}
+N 4480 -170 4580 -170 {}
+N 4580 230 4580 500 {}
+N 4700 -500 4700 -450 {}
+N 4700 -450 4700 -420 {}
+N 4700 -390 4700 40 {}
+N 4700 40 4700 70 {}
+N 4660 100 4660 40 {}
+N 4660 40 4700 40 {}
+N 4700 40 4780 40 {}
+N 4780 40 4780 100 {}
+N 4780 100 4800 100 {}
+N 4700 130 4700 200 {}
+N 4700 200 4700 250 {}
+N 4700 310 4700 500 {}
+N 4840 -500 4840 -450 {}
+N 4840 -450 4840 -420 {}
+N 4920 -500 4920 -450 {}
+N 4920 -450 4920 -420 {}
+N 4840 -390 4840 -330 {}
+N 4840 -330 4840 -250 {}
+N 4840 -250 4840 70 {}
+N 4920 -390 4920 -330 {}
+N 4920 -330 4840 -330 {}
+N 4840 -250 4760 -250 {}
+N 4760 -250 4760 -230 {}
+N 4920 200 4920 230 {}
+N 4920 230 4920 500 {}
+N 4840 130 4840 170 {}
+N 4840 170 4920 170 {}
+N 5020 -500 5020 -450 {}
+N 5020 -450 5020 -420 {}
+N 5020 -390 5020 40 {}
+N 5020 40 5020 70 {}
+N 4980 100 4980 40 {}
+N 4980 40 5020 40 {}
+N 5020 130 5020 170 {}
+N 5020 170 4920 170 {}
+N 5020 40 5100 40 {}
+N 5100 40 5100 100 {}
+N 5100 100 5120 100 {}
+N 5160 -500 5160 -450 {}
+N 5160 -450 5160 -420 {}
+N 5120 -420 5120 -360 {}
+N 5120 -360 5160 -360 {}
+N 5160 -390 5160 -360 {}
+N 5160 -360 5160 70 {}
+N 5280 -500 5280 -450 {}
+N 5280 -450 5280 -420 {}
+N 5160 -360 5240 -360 {}
+N 5240 -360 5240 -420 {}
+N 5280 -390 5280 -360 {}
+N 5280 -360 5320 -360 {}
+N 3660 -500 3800 -500 {}
+N 3800 -500 3960 -500 {}
+N 3960 -500 4160 -500 {}
+N 4160 -500 4260 -500 {}
+N 4260 -500 4320 -500 {}
+N 4320 -500 4440 -500 {}
+N 4440 -500 4580 -500 {}
+N 4580 -500 4700 -500 {}
+N 4700 -500 4840 -500 {}
+N 4840 -500 4920 -500 {}
+N 4920 -500 5020 -500 {}
+N 5020 -500 5160 -500 {}
+N 5160 -500 5280 -500 {}
+N 3660 500 3800 500 {}
+N 3800 500 3960 500 {}
+N 3960 500 4060 500 {}
+N 4060 500 4380 500 {}
+N 4380 500 4580 500 {}
+N 4580 500 4700 500 {}
+N 4700 500 4920 500 {}
+T {HBT cell: PTAT core, VBE over R2, and a translinear loop for I_PTAT^2 / I_flat} 3720 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 -420 0 0 {name=MP1 l=1u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3940 -420 0 0 {name=MP2 l=1u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3760 -420 0 0 {name=l200 lab=PG}
+C {sg13g2_pr/npn13G2.sym} 3780 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 3940 100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/rppd.sym} 3960 200 0 0 {name=R1 w=2e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3960 100 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 3920 -360 0 1 {name=l202 lab=PG}
+C {lab_pin.sym} 3760 40 0 1 {name=l203 lab=X}
+T {MP1, MP2: 190 uA each at 27 C,
+wide so MP1 keeps 0.2 V at -40 C} 3560 -300 0 0 0.15 0.15 {}
+T {Q1: one emitter,
+190 uA at 27 C} 3640 160 0 0 0.15 0.15 {}
+T {Q2: eight emitters, at
+least 15 uA each at ss_cold} 3990 60 0 0 0.15 0.15 {}
+T {R1: 283 ohm, 54 mV / R1} 3990 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4040 -250 0 0 {name=MSU l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4060 -280 0 0 {name=l204 lab=PG}
+C {lab_pin.sym} 4020 -250 0 0 {name=l205 lab=X}
+C {lab_pin.sym} 4060 -250 0 0 {name=l206 lab=VDD}
+T {MSU: start-up, pulls PG down
+while X is low, off once
+the core runs} 4070 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4140 -420 0 0 {name=MG l=1u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4120 -420 0 0 {name=l207 lab=PG}
+C {opin.sym} 4200 -360 0 0 {name=p2 lab=IGM}
+T {MG: IGM, 100 uA PTAT} 4130 -330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4340 -420 0 1 {name=MXLA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4420 -420 0 0 {name=MXLB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 -170 0 0 {name=MXA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4460 -170 0 1 {name=MXB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4280 -170 0 1 {name=l208 lab=X}
+C {lab_pin.sym} 4320 -170 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 4440 -170 0 1 {name=l210 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 -50 0 0 {name=MXT l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4340 -50 0 0 {name=l211 lab=NB}
+C {sg13g2_pr/cap_cmim.sym} 4260 -360 0 0 {name=CX model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4260 -300 0 0 {name=l212 lab=OC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4560 -420 0 0 {name=MC l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4540 -420 0 0 {name=l213 lab=OC}
+C {sg13g2_pr/rppd.sym} 4580 200 0 0 {name=R2 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {VBE of Q1 over R2, 21 uA} 4200 -560 0 0 0.15 0.15 {}
+T {MXA, MXB, MXLA, MXLB, MXT: amplifier
+that holds the top of R2 at X,
+5 uA tail from NB} 4230 250 0 0 0.15 0.15 {}
+T {CX: 0.1 pF} 4210 -450 0 0 0.15 0.15 {}
+T {R2: 38 kohm} 4600 210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4680 -420 0 0 {name=MPA l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4660 -420 0 0 {name=l214 lab=PG}
+C {sg13g2_pr/npn13G2.sym} 4680 100 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4700 100 0 0 {name=l215 lab=VSS}
+C {sg13g2_pr/rppd.sym} 4700 280 0 0 {name=RF w=1e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4700 200 0 1 {name=l216 lab=F}
+C {sg13g2_pr/npn13G2.sym} 4820 100 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4840 100 0 0 {name=l217 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4820 -420 0 0 {name=MPK1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4800 -420 0 0 {name=l218 lab=PG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -420 0 0 {name=MPK2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4880 -420 0 0 {name=l219 lab=OC}
+C {sg13g2_pr/cap_cmim.sym} 4760 -200 0 0 {name=CK model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4760 -170 0 0 {name=l220 lab=VSS}
+C {lab_pin.sym} 4760 -250 0 1 {name=l221 lab=K}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 200 0 0 {name=MK l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 200 0 1 {name=l222 lab=K}
+C {sg13g2_pr/npn13G2.sym} 5000 100 0 0 {name=QC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5020 100 0 0 {name=l223 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -420 0 0 {name=MPC l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4980 -420 0 0 {name=l224 lab=PG}
+C {sg13g2_pr/npn13G2.sym} 5140 100 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5160 100 0 0 {name=l225 lab=VSS}
+C {lab_pin.sym} 5160 130 0 0 {name=l226 lab=F}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5140 -420 0 0 {name=MDD l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5260 -420 0 0 {name=MDO l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {opin.sym} 5320 -360 0 0 {name=p5 lab=IDET}
+T {loop: VBE(QA) - VBE(QB) + VBE(QC) - VBE(QD) = 0,
+so I(QD) = I(QA) I(QC) / I(QB)} 4640 -560 0 0 0.15 0.15 {}
+T {QA, QB, QC, QD: one emitter each,
+15 uA or more at every corner} 4560 340 0 0 0.15 0.15 {}
+T {MPA: 25 uA PTAT} 4620 -300 0 0 0.15 0.15 {}
+T {MPK1, MPK2: I_flat
+into QB, 28 uA} 4880 -300 0 0 0.15 0.15 {}
+T {RF: 1 kohm, lifts F and E
+so that MK has VDS} 4660 360 0 0 0.15 0.15 {}
+T {MK: takes E's current, its
+gate set by QB's collector} 4940 250 0 0 0.15 0.15 {}
+T {CK: 0.1 pF, loop pole} 4700 -120 0 0 0.15 0.15 {}
+T {MPC: 50 uA PTAT} 5040 -300 0 0 0.15 0.15 {}
+T {MDD, MDO: IDET = I(QD) / 2,
+T^2 / R, 22 uA at 27 C} 5180 -300 0 0 0.15 0.15 {}

@@ -26,10 +26,11 @@ N 60 -50 90 -50 {lab=VSS}
 N 90 -50 90 500 {lab=VSS}
 C {ipin.sym} 280 -300 1 0 {name=p3 lab=IDET}
 N 280 -300 280 -230 {lab=IDET}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -200 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -200 0 0 {name=MSW l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -200 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 280 -200 0 0 {name=l3 lab=VSS}
-T {MSW: passes IDET while EN is high} 140 -260 0 0 0.15 0.15 {}
+T {MSW: passes IDET while EN is high, wide
+for 37 uA at ss_hot} 140 -260 0 0 0.15 0.15 {}
 N 280 -170 280 -30 {lab=NBD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MDIO l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 240 0 240 -60 {lab=NBD}
@@ -37,8 +38,9 @@ N 240 -60 280 -60 {lab=NBD}
 N 280 30 280 500 {lab=VSS}
 N 280 0 310 0 {lab=VSS}
 N 310 0 310 500 {lab=VSS}
-T {MDIO: IDET diode, 20 uA,
-reference of every tail} 120 60 0 0 0.15 0.15 {}
+T {MDIO: IDET diode, 22 uA at
+27 C as T^2 / R, reference
+of every tail} 120 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -80 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 360 -110 360 -140 {lab=NBD}
 N 280 -140 360 -140 {lab=NBD}
@@ -57,10 +59,10 @@ N 700 -420 730 -420 {lab=VDD}
 N 730 -420 730 -500 {lab=VDD}
 T {MVT: opens the divider's top
 while EN is low, 0.3 kohm on} 500 -480 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 700 -330 0 0 {name=RV1 w=0.5u l=38.57u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -330 0 0 {name=RV1 w=0.5u l=116u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 700 -390 700 -360 {lab=VBT}
-T {RV1: 20 kohm, VB = 0.9 VDD keeps
-the readout pair saturated at ss_hot} 480 -370 0 0 0.15 0.15 {}
+T {RV1: 60 kohm, VB = 0.75 VDD
+leaves the pMOS readout its headroom} 480 -370 0 0 0.15 0.15 {}
 N 700 -300 700 -130 {lab=VB}
 N 700 -300 850 -300 {lab=VB}
 N 850 -300 1000 -300 {lab=VB}
@@ -112,12 +114,13 @@ C {sg13g2_pr/cap_cpara.sym} 820 -20 0 0 {name=CWG1 model=cparasitic C=2f spicepr
 N 820 -80 850 -80 {lab=G1}
 N 820 -80 820 -50 {lab=G1}
 N 820 10 820 500 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 870 60 0 0 {name=MD1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 870 60 0 0 {name=MD1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 890 30 890 -500 {lab=VDD}
 C {lab_pin.sym} 890 60 0 0 {name=l11 lab=VSS}
 N 890 90 890 150 {lab=SP}
-T {MD1: driven device, 1 uA,
-gm/ID about 28 per volt} 860 330 0 0 0.15 0.15 {}
+T {MD1: driven device, 1 uA at 27 C,
+wide so that it stays in weak
+inversion at ff_hot} 860 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1000 -250 0 0 {name=RG2 w=0.5u l=96.85u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1000 -300 1000 -280 {lab=VB}
 N 1000 -220 1000 60 {lab=G2}
@@ -127,7 +130,7 @@ N 960 -200 960 -180 {lab=G2}
 C {lab_pin.sym} 960 -120 0 0 {name=l12 lab=VSS}
 T {CC2 to CC4: the same
 load on every other gate} 920 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 60 0 0 {name=MD2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 60 0 0 {name=MD2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1040 30 1040 -500 {lab=VDD}
 C {lab_pin.sym} 1040 60 0 0 {name=l13 lab=VSS}
 N 1040 90 1040 150 {lab=SP}
@@ -137,12 +140,12 @@ N 900 150 900 190 {lab=SP}
 N 900 250 900 500 {lab=VSS}
 T {CSP: 0.2 pF, filters the
 4.9 GHz ripple on SP} 860 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 260 0 0 {name=MT1 l=1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 260 0 0 {name=MT1 l=2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 970 150 970 230 {lab=SP}
 C {lab_pin.sym} 930 260 0 0 {name=l15 lab=NBD}
 N 970 260 970 290 {lab=VSS}
 N 970 290 970 500 {lab=VSS}
-T {MT1: 2 uA tail, MDIO / 10} 860 420 0 0 0.15 0.15 {}
+T {MT1: 1 uA tail, MDIO / 20} 860 420 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1090 260 0 0 {name=MSPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1110 150 1110 230 {lab=SP}
 C {lab_pin.sym} 1070 260 0 0 {name=l17 lab=ENB}
@@ -150,59 +153,6 @@ N 1110 260 1110 290 {lab=VSS}
 N 1110 290 1110 500 {lab=VSS}
 T {MSPD: holds SP low
 while EN is low} 1060 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1230 150 0 0 {name=MO1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1250 150 0 0 {name=l19 lab=VSS}
-T {MO1, MO2: readout pair, 8 uA
-each, gm/ID about 22 per volt} 1250 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1470 150 0 1 {name=MO2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1450 150 0 1 {name=l20 lab=VSS}
-N 1250 180 1250 220 {lab=TO}
-N 1250 220 1450 220 {lab=TO}
-N 1450 180 1450 220 {lab=TO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1330 290 0 0 {name=MTO l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1350 220 1350 260 {lab=TO}
-C {lab_pin.sym} 1310 290 0 0 {name=l21 lab=NBD}
-N 1350 290 1350 320 {lab=VSS}
-N 1350 320 1350 500 {lab=VSS}
-T {MTO: 16 uA readout tail} 1240 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 380 0 0 {name=MTOD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1420 220 1420 350 {lab=TO}
-C {lab_pin.sym} 1380 380 0 0 {name=l23 lab=ENB}
-N 1420 380 1420 410 {lab=VSS}
-N 1420 410 1420 500 {lab=VSS}
-T {MTOD: holds the tail node
-low while EN is low} 1430 400 0 0 0.15 0.15 {}
-N 1250 -70 1250 120 {lab=PA1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1230 -100 0 0 {name=MPA1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1210 -100 1210 -40 {lab=PA1}
-N 1210 -40 1250 -40 {lab=PA1}
-N 1250 -130 1250 -500 {lab=VDD}
-N 1250 -100 1250 -130 {lab=VDD}
-T {MPA1, MPA2: wide for a low
-VSG, keeps MO1 and MO2 saturated} 1250 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1170 -170 0 1 {name=MPU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1150 -140 1150 -40 {lab=PA1}
-N 1150 -40 1210 -40 {lab=PA1}
-N 1150 -200 1150 -500 {lab=VDD}
-C {lab_pin.sym} 1190 -170 0 1 {name=l26 lab=EN}
-N 1150 -170 1150 -200 {lab=VDD}
-C {lab_pin.sym} 1150 -40 0 1 {name=l28 lab=PA1}
-T {MPU1, MPU2: hold PA1 and PA2
-at VDD, so MPO1 and MPO2 are
-off, while EN is low} 1080 -260 0 0 0.15 0.15 {}
-N 1450 -70 1450 120 {lab=PA2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1470 -100 0 1 {name=MPA2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1490 -100 1490 -40 {lab=PA2}
-N 1490 -40 1450 -40 {lab=PA2}
-N 1450 -130 1450 -500 {lab=VDD}
-N 1450 -100 1450 -130 {lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1530 -170 0 0 {name=MPU2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1550 -140 1550 -40 {lab=PA2}
-N 1490 -40 1550 -40 {lab=PA2}
-N 1550 -200 1550 -500 {lab=VDD}
-C {lab_pin.sym} 1510 -170 0 0 {name=l30 lab=EN}
-N 1550 -170 1550 -200 {lab=VDD}
-C {lab_pin.sym} 1550 -40 0 0 {name=l32 lab=PA2}
 N 1490 150 1810 150 {lab=SR}
 C {sg13g2_pr/rppd.sym} 1700 -250 0 0 {name=RG3 w=0.5u l=96.85u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1700 -300 1700 -280 {lab=VB}
@@ -211,7 +161,7 @@ C {sg13g2_pr/cap_cmim.sym} 1740 -150 0 0 {name=CC3 model=cap_cmim w=10u l=10u m=
 N 1700 -200 1740 -200 {lab=G3}
 N 1740 -200 1740 -180 {lab=G3}
 C {lab_pin.sym} 1740 -120 0 0 {name=l33 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 60 0 1 {name=MR1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 60 0 1 {name=MR1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1660 30 1660 -500 {lab=VDD}
 C {lab_pin.sym} 1660 60 0 1 {name=l34 lab=VSS}
 N 1660 90 1660 150 {lab=SR}
@@ -223,7 +173,7 @@ C {sg13g2_pr/cap_cmim.sym} 1890 -150 0 0 {name=CC4 model=cap_cmim w=10u l=10u m=
 N 1850 -200 1890 -200 {lab=G4}
 N 1890 -200 1890 -180 {lab=G4}
 N 1890 -120 1890 500 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1830 60 0 1 {name=MR2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1830 60 0 1 {name=MR2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1810 30 1810 -500 {lab=VDD}
 C {lab_pin.sym} 1810 60 0 1 {name=l36 lab=VSS}
 N 1810 90 1810 150 {lab=SR}
@@ -231,12 +181,12 @@ C {sg13g2_pr/cap_cmim.sym} 1780 220 0 0 {name=CSR model=cap_cmim w=11.5u l=11.5u
 N 1780 150 1780 190 {lab=SR}
 N 1780 250 1780 500 {lab=VSS}
 T {CSR: 0.2 pF, matches SP} 1760 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1710 260 0 0 {name=MT2 l=1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1710 260 0 0 {name=MT2 l=2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1730 150 1730 230 {lab=SR}
 C {lab_pin.sym} 1690 260 0 0 {name=l38 lab=NBD}
 N 1730 260 1730 290 {lab=VSS}
 N 1730 290 1730 500 {lab=VSS}
-T {MT2: 2 uA replica tail} 1700 400 0 0 0.15 0.15 {}
+T {MT2: 1 uA replica tail} 1700 400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1590 260 0 0 {name=MSRD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1610 150 1610 230 {lab=SR}
 C {lab_pin.sym} 1570 260 0 0 {name=l40 lab=ENB}
@@ -244,39 +194,6 @@ N 1610 260 1610 290 {lab=VSS}
 N 1610 290 1610 500 {lab=VSS}
 T {MSRD: holds SR
 low, as MSPD} 1540 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -380 0 0 {name=MPO2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -380 0 0 {name=l42 lab=PA2}
-N 2060 -380 2060 -410 {lab=VDD}
-N 2060 -500 2060 -410 {lab=VDD}
-N 2060 -350 2060 -200 {lab=NM}
-T {MPO2: 1 x MPA2 into NM} 1920 -460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -170 0 0 {name=MNM l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2020 -170 2020 -230 {lab=NM}
-N 2020 -230 2060 -230 {lab=NM}
-N 2060 -170 2060 -140 {lab=VSS}
-N 2060 -140 2060 500 {lab=VSS}
-T {MNM: nMOS diode
-for the MO2 side} 1930 -140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -60 0 0 {name=MNMD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2000 -90 2000 -260 {lab=NM}
-N 2000 -260 2060 -260 {lab=NM}
-C {lab_pin.sym} 1960 -60 0 0 {name=l45 lab=ENB}
-N 2000 -60 2000 -30 {lab=VSS}
-N 2000 -30 2000 500 {lab=VSS}
-T {MNMD: holds NM and MNO's
-gate low while EN is low} 1900 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -170 0 0 {name=MNO l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2160 -170 2160 -230 {lab=NM}
-N 2060 -230 2160 -230 {lab=NM}
-N 2200 -170 2200 -140 {lab=VSS}
-N 2200 -140 2200 500 {lab=VSS}
-T {MNO: 3 x MNM out of DO} 2120 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -380 0 0 {name=MPO1 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2160 -380 0 0 {name=l48 lab=PA1}
-N 2200 -380 2200 -410 {lab=VDD}
-N 2200 -500 2200 -410 {lab=VDD}
-N 2200 -350 2200 -200 {lab=DO}
-T {MPO1: 3 x MPA1 into DO} 2110 -460 0 0 0.15 0.15 {}
 N 2200 -280 2380 -280 {lab=DO}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -440 0 0 {name=MEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 -440 0 0 {name=l50 lab=ENB}
@@ -284,16 +201,17 @@ N 2300 -440 2300 -470 {lab=VDD}
 N 2300 -500 2300 -470 {lab=VDD}
 T {MEN: opens the load
 divider while EN is low} 2310 -480 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2300 -350 0 0 {name=RA w=0.5u l=1115u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 -350 0 0 {name=RA w=0.5u l=854u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 2300 -410 2300 -380 {lab=VT}
 N 2300 -320 2300 -280 {lab=DO}
-T {RA: 575 kohm upper arm, DO sits
-near VDD/5 to leave the follower headroom} 2230 -550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2300 -220 0 0 {name=RB w=0.5u l=280u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RA: 440 kohm upper arm, DO sits near
+0.4 VDD, in the middle of the window that
+keeps MO2 and MNC saturated} 2230 -550 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2300 -220 0 0 {name=RB w=0.5u l=610u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 2300 -280 2300 -250 {lab=DO}
 N 2300 -190 2300 500 {lab=VSS}
-T {RB: 144 kohm lower arm, 115 kohm
-on DO, which carries only about 60 fF} 2230 80 0 0 0.15 0.15 {}
+T {RB: 315 kohm lower arm, 185 kohm
+on DO, the readout's gain} 2230 80 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=MF l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 -280 2380 -100 {lab=DO}
 N 2420 -70 2420 500 {lab=VSS}
@@ -339,3 +257,112 @@ N 2500 80 2500 110 {lab=VSS}
 N 2500 110 2500 500 {lab=VSS}
 T {MDD: holds DET low
 while EN is low} 2510 120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2200 -280 0 0 {name=l199 lab=DO}
+C {lab_pin.sym} 1210 150 0 1 {name=l197 lab=SP}
+C {lab_pin.sym} 1490 150 0 0 {name=l198 lab=SR}
+N 1120 -500 1120 -450 {}
+N 1120 -450 1120 -420 {}
+N 1200 -500 1200 -450 {}
+N 1200 -450 1200 -420 {}
+N 1200 -250 1200 -220 {}
+N 1200 -220 1200 500 {}
+N 1160 -420 1160 -360 {}
+N 1160 -360 1200 -360 {}
+N 1200 -390 1200 -360 {}
+N 1200 -360 1200 -280 {}
+N 1120 -390 1120 -360 {}
+N 1120 -360 1160 -360 {}
+N 1320 -500 1320 -450 {}
+N 1320 -450 1320 -420 {}
+N 1200 -360 1240 -360 {}
+N 1240 -360 1280 -360 {}
+N 1280 -360 1280 -420 {}
+N 1320 -390 1320 -180 {}
+N 1320 -180 1320 -150 {}
+N 1480 -180 1480 -150 {}
+N 1320 -180 1400 -180 {}
+N 1400 -180 1480 -180 {}
+N 1400 -20 1400 -50 {}
+N 1400 -180 1400 -80 {}
+N 1540 30 1540 0 {}
+N 1540 130 1540 100 {}
+N 1960 -130 1960 -180 {}
+N 1960 50 1960 80 {}
+N 1960 80 1960 500 {}
+N 1960 -70 1960 20 {}
+N 2100 -130 2100 -180 {}
+N 2100 50 2100 80 {}
+N 2100 80 2100 500 {}
+N 2100 -70 2100 20 {}
+N 2200 -500 2200 -450 {}
+N 2200 -450 2200 -420 {}
+N 2200 -270 2200 -240 {}
+N 2200 -240 2200 500 {}
+N 2200 -390 2200 -300 {}
+N 2160 -270 2160 -300 {}
+N 2160 -300 2200 -300 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -420 0 0 {name=MPXU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -420 0 0 {name=l200 lab=EN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -420 0 0 {name=MPXT l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -250 0 0 {name=MXT l=1u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 -250 0 0 {name=l201 lab=NBD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -420 0 0 {name=MPT l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 -360 0 0 {name=l202 lab=PXT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -150 0 1 {name=MO1 l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -150 0 0 {name=MO2 l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -150 0 0 {name=l203 lab=SP}
+C {lab_pin.sym} 1440 -150 0 1 {name=l204 lab=SR}
+C {lab_pin.sym} 1320 -120 0 1 {name=l205 lab=NMD}
+C {lab_pin.sym} 1480 -120 0 0 {name=l206 lab=DO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -50 0 0 {name=MTOD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 -20 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 1360 -50 0 0 {name=l208 lab=ENB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 0 0 0 {name=MNMD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 30 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 1500 0 0 0 {name=l210 lab=ENB}
+C {lab_pin.sym} 1540 -30 0 0 {name=l211 lab=NMD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 100 0 0 {name=MCBD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 130 0 0 {name=l212 lab=VSS}
+C {lab_pin.sym} 1500 100 0 0 {name=l213 lab=ENB}
+C {lab_pin.sym} 1540 70 0 0 {name=l214 lab=NCB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -100 0 0 {name=MNCM l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 -100 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 1920 -100 0 0 {name=l216 lab=NCB}
+C {lab_pin.sym} 1960 -180 0 0 {name=l217 lab=NMD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 50 0 0 {name=MNM l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 50 0 0 {name=l218 lab=NMD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -100 0 0 {name=MNC l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -100 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 2060 -100 0 0 {name=l220 lab=NCB}
+C {lab_pin.sym} 2100 -180 0 0 {name=l221 lab=DO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 50 0 0 {name=MNO l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 50 0 0 {name=l222 lab=NMD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -420 0 0 {name=MPCB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2160 -420 0 0 {name=l223 lab=PXT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -270 0 0 {name=MCB l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2160 -300 0 1 {name=l224 lab=NCB}
+T {MPXU: holds PXT at VDD,
+so MPT is off, while
+EN is low} 960 -440 0 0 0.15 0.15 {}
+T {MXT: IDET x 0.4
+into MPXT} 1040 -200 0 0 0.15 0.15 {}
+T {MPXT, MPT: 9 uA readout tail,
+I_PTAT^2 / I_flat from bias_cgm} 1210 -470 0 0 0.15 0.15 {}
+T {MO1, MO2: readout pair in weak
+inversion at every corner, so its
+gain is linear in the tail, wells
+on the tail} 1230 -60 0 0 0.15 0.15 {}
+T {MTOD: holds the tail
+low while EN is low} 1290 20 0 0 0.15 0.15 {}
+T {MNMD: holds NMD
+low while EN is low} 1560 -20 0 0 0.15 0.15 {}
+T {MCBD: holds NCB
+low while EN is low} 1560 80 0 0 0.15 0.15 {}
+T {MNCM, MNC: cascodes, so
+the mirror does not load DO} 1900 -250 0 0 0.15 0.15 {}
+T {MNM, MNO: mirror of the MO1
+side into DO, 1 : 1} 1880 120 0 0 0.15 0.15 {}
+T {MPCB, MCB:
+cascode bias,
+about 0.3 V
+above VDS} 2210 -250 0 0 0.15 0.15 {}
