@@ -1,5 +1,5 @@
 startup: whole chain powered from 0 V by ramps of 10 ns, 10 us and 10 ms, against a forced start
-* Runs in about 90 s at one corner on one core.
+* Runs in about 150 s at one corner on one core.
 .include ../spice/huia_front.spice
 .include ../spice/lna_core.spice
 .include $ROOT/build/ctrl/huia_ctrl.spice
@@ -27,9 +27,12 @@ rrx2 rx2 0 2k
 cdet2 det2 0 1p
 rdet2 det2 0 1meg
 .ic v(xforced.xrf.xbias.nb)=0.5 v(xforced.xrf.xbias.pb)={vdd-0.6} v(xforced.xrf.xbias.s)=0 v(xforced.xrf.xbias.q)={vdd}
+* the HBT cell set running too
+.ic v(xforced.xrf.xbias.pg)={vdd-0.55} v(xforced.xrf.xbias.x)=0.8 v(xforced.xrf.xbias.er)=0.055
 
 .control
 save v(xramped.xrf.xbias.nr) v(xforced.xrf.xbias.nr) v(xramped.xrf.xbias.vs) v(xforced.xrf.xbias.vs)
++ v(xramped.xrf.xbias.er) v(xforced.xrf.xbias.er)
 let worst = 0
 let slowest = 0
 foreach ramp 10n 10u 10m
@@ -45,7 +48,8 @@ foreach ramp 10n 10u 10m
     tran 5u 10.01m
   end
 
-  * core current by the drop across the beta multiplier's resistor, CG current by the replica's
+  * core current by the drop across the beta multiplier's resistor, CG current by the replica's,
+  * HBT cell current by the drop across R1
   let last = length(time) - 1
   let core = v(xramped.xrf.xbias.nr)[last]
   let core_ref = v(xforced.xrf.xbias.nr)[last]
@@ -53,9 +57,15 @@ foreach ramp 10n 10u 10m
   let replica_ref = v(xforced.xrf.xbias.vs)[last]
   let err_core = 100 * abs(core - core_ref) / core_ref
   let err_replica = 100 * abs(replica - replica_ref) / replica_ref
+  let hbt = v(xramped.xrf.xbias.er)[last]
+  let hbt_ref = v(xforced.xrf.xbias.er)[last]
+  let err_hbt = 100 * abs(hbt - hbt_ref) / hbt_ref
   let err = err_core
   if err_replica > err
     let err = err_replica
+  end
+  if err_hbt > err
+    let err = err_hbt
   end
 
   * start-up time: from the end of the ramp to 95 % of the forced core current
@@ -69,7 +79,7 @@ foreach ramp 10n 10u 10m
     let t_on = time[last] - $ramp
     echo "ramp $ramp: core current never reached 95 % of the forced start"
   end
-  echo "ramp $ramp: err_core $&err_core %, err_replica $&err_replica %, t_on $&t_on s"
+  echo "ramp $ramp: err_core $&err_core %, err_replica $&err_replica %, err_hbt $&err_hbt %, t_on $&t_on s"
   set err_text = "$&err"
   set t_on_text = "$&t_on"
   setplot const

@@ -8,7 +8,8 @@ import numpy as np
 from meas.wrdata import BenchDataError, read, show
 
 KICK_S = 1.021e-6  # end of the 20 ns kick
-LOOPS = {"core": KICK_S, "icg": KICK_S, "replica": 71e-9, "gyrator": KICK_S}
+LOOPS = {"core": KICK_S, "icg": KICK_S, "replica": 71e-9, "gyrator": KICK_S,
+         "ptat": KICK_S, "vbe": KICK_S, "loop": KICK_S}
 SPAN = 10
 
 

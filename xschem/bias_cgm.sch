@@ -440,9 +440,10 @@ C {lab_pin.sym} 3760 -420 0 0 {name=l200 lab=PG}
 C {sg13g2_pr/npn13G2.sym} 3780 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 3940 100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/rppd.sym} 3960 200 0 0 {name=R1 w=2e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3960 100 0 0 {name=l201 lab=VSS}
-C {lab_pin.sym} 3920 -360 0 1 {name=l202 lab=PG}
-C {lab_pin.sym} 3760 40 0 1 {name=l203 lab=X}
+C {lab_pin.sym} 3960 170 0 0 {name=l201 lab=ER}
+C {lab_pin.sym} 3960 100 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 3920 -360 0 1 {name=l203 lab=PG}
+C {lab_pin.sym} 3760 40 0 1 {name=l204 lab=X}
 T {MP1, MP2: 190 uA each at 27 C,
 wide so MP1 keeps 0.2 V at -40 C} 3560 -300 0 0 0.15 0.15 {}
 T {Q1: one emitter,
@@ -451,60 +452,62 @@ T {Q2: eight emitters, at
 least 15 uA each at ss_cold} 3990 60 0 0 0.15 0.15 {}
 T {R1: 283 ohm, 54 mV / R1} 3990 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4040 -250 0 0 {name=MSU l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4060 -280 0 0 {name=l204 lab=PG}
-C {lab_pin.sym} 4020 -250 0 0 {name=l205 lab=X}
-C {lab_pin.sym} 4060 -250 0 0 {name=l206 lab=VDD}
+C {lab_pin.sym} 4060 -280 0 0 {name=l205 lab=PG}
+C {lab_pin.sym} 4020 -250 0 0 {name=l206 lab=X}
+C {lab_pin.sym} 4060 -250 0 0 {name=l207 lab=VDD}
 T {MSU: start-up, pulls PG down
 while X is low, off once
 the core runs} 4070 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4140 -420 0 0 {name=MG l=1u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4120 -420 0 0 {name=l207 lab=PG}
+C {lab_pin.sym} 4120 -420 0 0 {name=l208 lab=PG}
 C {opin.sym} 4200 -360 0 0 {name=p2 lab=IGM}
 T {MG: IGM, 100 uA PTAT} 4130 -330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4340 -420 0 1 {name=MXLA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4420 -420 0 0 {name=MXLB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 -170 0 0 {name=MXA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4460 -170 0 1 {name=MXB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4280 -170 0 1 {name=l208 lab=X}
-C {lab_pin.sym} 4320 -170 0 0 {name=l209 lab=VSS}
-C {lab_pin.sym} 4440 -170 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 4280 -170 0 1 {name=l209 lab=X}
+C {lab_pin.sym} 4320 -170 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 4440 -170 0 1 {name=l211 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 -50 0 0 {name=MXT l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4340 -50 0 0 {name=l211 lab=NB}
-C {sg13g2_pr/cap_cmim.sym} 4260 -360 0 0 {name=CX model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4260 -300 0 0 {name=l212 lab=OC}
+C {lab_pin.sym} 4340 -50 0 0 {name=l212 lab=NB}
+C {sg13g2_pr/cap_cmim.sym} 4260 -360 0 0 {name=CX model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4260 -300 0 0 {name=l213 lab=OC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4560 -420 0 0 {name=MC l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4540 -420 0 0 {name=l213 lab=OC}
+C {lab_pin.sym} 4540 -420 0 0 {name=l214 lab=OC}
 C {sg13g2_pr/rppd.sym} 4580 200 0 0 {name=R2 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {VBE of Q1 over R2, 21 uA} 4200 -560 0 0 0.15 0.15 {}
 T {MXA, MXB, MXLA, MXLB, MXT: amplifier
 that holds the top of R2 at X,
 5 uA tail from NB} 4230 250 0 0 0.15 0.15 {}
-T {CX: 0.1 pF} 4210 -450 0 0 0.15 0.15 {}
+T {CX: 1.2 pF, dominant pole of
+the amplifier loop, well below
+the pole at the top of R2} 4110 0 0 0 0.15 0.15 {}
 T {R2: 38 kohm} 4600 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4680 -420 0 0 {name=MPA l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4660 -420 0 0 {name=l214 lab=PG}
+C {lab_pin.sym} 4660 -420 0 0 {name=l215 lab=PG}
 C {sg13g2_pr/npn13G2.sym} 4680 100 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4700 100 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 4700 100 0 0 {name=l216 lab=VSS}
 C {sg13g2_pr/rppd.sym} 4700 280 0 0 {name=RF w=1e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4700 200 0 1 {name=l216 lab=F}
+C {lab_pin.sym} 4700 200 0 1 {name=l217 lab=F}
 C {sg13g2_pr/npn13G2.sym} 4820 100 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4840 100 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} 4840 100 0 0 {name=l218 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4820 -420 0 0 {name=MPK1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4800 -420 0 0 {name=l218 lab=PG}
+C {lab_pin.sym} 4800 -420 0 0 {name=l219 lab=PG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -420 0 0 {name=MPK2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4880 -420 0 0 {name=l219 lab=OC}
+C {lab_pin.sym} 4880 -420 0 0 {name=l220 lab=OC}
 C {sg13g2_pr/cap_cmim.sym} 4760 -200 0 0 {name=CK model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4760 -170 0 0 {name=l220 lab=VSS}
-C {lab_pin.sym} 4760 -250 0 1 {name=l221 lab=K}
+C {lab_pin.sym} 4760 -170 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 4760 -250 0 1 {name=l222 lab=K}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 200 0 0 {name=MK l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4880 200 0 1 {name=l222 lab=K}
+C {lab_pin.sym} 4880 200 0 1 {name=l223 lab=K}
 C {sg13g2_pr/npn13G2.sym} 5000 100 0 0 {name=QC model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 5020 100 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 5020 100 0 0 {name=l224 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -420 0 0 {name=MPC l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4980 -420 0 0 {name=l224 lab=PG}
+C {lab_pin.sym} 4980 -420 0 0 {name=l225 lab=PG}
 C {sg13g2_pr/npn13G2.sym} 5140 100 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 5160 100 0 0 {name=l225 lab=VSS}
-C {lab_pin.sym} 5160 130 0 0 {name=l226 lab=F}
+C {lab_pin.sym} 5160 100 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 5160 130 0 0 {name=l227 lab=F}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5140 -420 0 0 {name=MDD l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5260 -420 0 0 {name=MDO l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 5320 -360 0 0 {name=p5 lab=IDET}

@@ -308,8 +308,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -250 0 0 {name=MXT l=1u w=1.6u ng=1 m=1 mode
 C {lab_pin.sym} 1160 -250 0 0 {name=l201 lab=NBD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -420 0 0 {name=MPT l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1240 -360 0 0 {name=l202 lab=PXT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -150 0 1 {name=MO1 l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -150 0 0 {name=MO2 l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -150 0 1 {name=MO1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -150 0 0 {name=MO2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 -150 0 0 {name=l203 lab=SP}
 C {lab_pin.sym} 1440 -150 0 1 {name=l204 lab=SR}
 C {lab_pin.sym} 1320 -120 0 1 {name=l205 lab=NMD}
