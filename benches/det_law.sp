@@ -14,9 +14,6 @@ xmgyr igyr igyr 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xmbuf ibuf ibuf 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 cgcg vgcg 0 1p
 
-* the HBT cell's operating point, a hint for Newton's method, which can stall on the HBTs when cold
-.nodeset v(xbias.x)=0.8 v(xbias.pg)={vdd-0.55} v(xbias.er)=0.055
-
 * pad
 cdet det 0 1p
 rdet det 0 1meg

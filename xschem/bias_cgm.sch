@@ -331,7 +331,13 @@ N 3960 -390 3960 -360 {}
 N 3960 -360 3960 70 {}
 N 3960 130 3960 170 {}
 N 3960 230 3960 500 {}
-N 4060 -220 4060 500 {}
+N 4060 -500 4060 -450 {}
+N 4060 -450 4060 -420 {}
+N 4060 -100 4060 -70 {}
+N 4060 -70 4060 500 {}
+N 4060 -390 4060 -250 {}
+N 4060 -250 4060 -130 {}
+N 3580 -90 3580 500 {}
 N 4160 -500 4160 -450 {}
 N 4160 -450 4160 -420 {}
 N 4160 -390 4160 -360 {}
@@ -415,7 +421,8 @@ N 5280 -390 5280 -360 {}
 N 5280 -360 5320 -360 {}
 N 3660 -500 3800 -500 {}
 N 3800 -500 3960 -500 {}
-N 3960 -500 4160 -500 {}
+N 3960 -500 4060 -500 {}
+N 4060 -500 4160 -500 {}
 N 4160 -500 4260 -500 {}
 N 4260 -500 4320 -500 {}
 N 4320 -500 4440 -500 {}
@@ -451,30 +458,37 @@ T {Q1: one emitter,
 T {Q2: eight emitters, at
 least 15 uA each at ss_cold} 3990 60 0 0 0.15 0.15 {}
 T {R1: 283 ohm, 54 mV / R1} 3990 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4040 -250 0 0 {name=MSU l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4060 -280 0 0 {name=l205 lab=PG}
-C {lab_pin.sym} 4020 -250 0 0 {name=l206 lab=X}
-C {lab_pin.sym} 4060 -250 0 0 {name=l207 lab=VDD}
-T {MSU: start-up, pulls PG down
-while X is low, off once
-the core runs} 4070 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4040 -420 0 0 {name=MSA l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -420 0 0 {name=l205 lab=PG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4040 -100 0 0 {name=MSB l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -100 0 0 {name=l206 lab=NB}
+C {lab_pin.sym} 4060 -250 0 0 {name=l207 lab=SN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 -120 0 0 {name=MSU l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3580 -150 0 0 {name=l208 lab=PG}
+C {lab_pin.sym} 3540 -120 0 0 {name=l209 lab=SN}
+C {lab_pin.sym} 3580 -120 0 0 {name=l210 lab=VDD}
+T {MSU: start-up, pulls PG
+down while SN is low} 3420 -60 0 0 0.15 0.15 {}
+T {MSA, MSB: SN high once the core
+runs (0.6 uA against 0.15 uA),
+so MSU is then off} 3960 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4140 -420 0 0 {name=MG l=1u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4120 -420 0 0 {name=l208 lab=PG}
+C {lab_pin.sym} 4120 -420 0 0 {name=l211 lab=PG}
 C {opin.sym} 4200 -360 0 0 {name=p2 lab=IGM}
 T {MG: IGM, 100 uA PTAT} 4130 -330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4340 -420 0 1 {name=MXLA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4420 -420 0 0 {name=MXLB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 -170 0 0 {name=MXA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4460 -170 0 1 {name=MXB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4280 -170 0 1 {name=l209 lab=X}
-C {lab_pin.sym} 4320 -170 0 0 {name=l210 lab=VSS}
-C {lab_pin.sym} 4440 -170 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 4280 -170 0 1 {name=l212 lab=X}
+C {lab_pin.sym} 4320 -170 0 0 {name=l213 lab=VSS}
+C {lab_pin.sym} 4440 -170 0 1 {name=l214 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 -50 0 0 {name=MXT l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4340 -50 0 0 {name=l212 lab=NB}
+C {lab_pin.sym} 4340 -50 0 0 {name=l215 lab=NB}
 C {sg13g2_pr/cap_cmim.sym} 4260 -360 0 0 {name=CX model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4260 -300 0 0 {name=l213 lab=OC}
+C {lab_pin.sym} 4260 -300 0 0 {name=l216 lab=OC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4560 -420 0 0 {name=MC l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4540 -420 0 0 {name=l214 lab=OC}
+C {lab_pin.sym} 4540 -420 0 0 {name=l217 lab=OC}
 C {sg13g2_pr/rppd.sym} 4580 200 0 0 {name=R2 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {VBE of Q1 over R2, 21 uA} 4200 -560 0 0 0.15 0.15 {}
 T {MXA, MXB, MXLA, MXLB, MXT: amplifier
@@ -485,29 +499,29 @@ the amplifier loop, well below
 the pole at the top of R2} 4110 0 0 0 0.15 0.15 {}
 T {R2: 38 kohm} 4600 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4680 -420 0 0 {name=MPA l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4660 -420 0 0 {name=l215 lab=PG}
+C {lab_pin.sym} 4660 -420 0 0 {name=l218 lab=PG}
 C {sg13g2_pr/npn13G2.sym} 4680 100 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4700 100 0 0 {name=l216 lab=VSS}
+C {lab_pin.sym} 4700 100 0 0 {name=l219 lab=VSS}
 C {sg13g2_pr/rppd.sym} 4700 280 0 0 {name=RF w=1e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4700 200 0 1 {name=l217 lab=F}
+C {lab_pin.sym} 4700 200 0 1 {name=l220 lab=F}
 C {sg13g2_pr/npn13G2.sym} 4820 100 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4840 100 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 4840 100 0 0 {name=l221 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4820 -420 0 0 {name=MPK1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4800 -420 0 0 {name=l219 lab=PG}
+C {lab_pin.sym} 4800 -420 0 0 {name=l222 lab=PG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -420 0 0 {name=MPK2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4880 -420 0 0 {name=l220 lab=OC}
+C {lab_pin.sym} 4880 -420 0 0 {name=l223 lab=OC}
 C {sg13g2_pr/cap_cmim.sym} 4760 -200 0 0 {name=CK model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4760 -170 0 0 {name=l221 lab=VSS}
-C {lab_pin.sym} 4760 -250 0 1 {name=l222 lab=K}
+C {lab_pin.sym} 4760 -170 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 4760 -250 0 1 {name=l225 lab=K}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 200 0 0 {name=MK l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4880 200 0 1 {name=l223 lab=K}
+C {lab_pin.sym} 4880 200 0 1 {name=l226 lab=K}
 C {sg13g2_pr/npn13G2.sym} 5000 100 0 0 {name=QC model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 5020 100 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 5020 100 0 0 {name=l227 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -420 0 0 {name=MPC l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4980 -420 0 0 {name=l225 lab=PG}
+C {lab_pin.sym} 4980 -420 0 0 {name=l228 lab=PG}
 C {sg13g2_pr/npn13G2.sym} 5140 100 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 5160 100 0 0 {name=l226 lab=VSS}
-C {lab_pin.sym} 5160 130 0 0 {name=l227 lab=F}
+C {lab_pin.sym} 5160 100 0 0 {name=l229 lab=VSS}
+C {lab_pin.sym} 5160 130 0 0 {name=l230 lab=F}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5140 -420 0 0 {name=MDD l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5260 -420 0 0 {name=MDO l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 5320 -360 0 0 {name=p5 lab=IDET}
