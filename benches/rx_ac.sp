@@ -82,14 +82,21 @@ set devices = ( $devices n.xdut.xcore.xbuffer.xmf.nsg13_lv_nmos n.xdut.xcore.xbu
 * bias_cgm
 set devices = ( $devices n.xdut.xbias.xm1.nsg13_lv_nmos n.xdut.xbias.xm2.nsg13_lv_nmos n.xdut.xbias.xm3.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xbias.xm4.nsg13_lv_pmos n.xdut.xbias.xm5.nsg13_lv_pmos n.xdut.xbias.xm6.nsg13_lv_pmos )
-set devices = ( $devices n.xdut.xbias.xm7.nsg13_lv_pmos n.xdut.xbias.xm8.nsg13_lv_pmos n.xdut.xbias.xms1.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xms1.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xbias.xmsn.nsg13_lv_nmos n.xdut.xbias.xmsp.nsg13_lv_pmos n.xdut.xbias.xmq.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xbias.xmqn.nsg13_lv_nmos n.xdut.xbias.xmt.nsg13_lv_pmos n.xdut.xbias.xma.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xbias.xmb.nsg13_lv_pmos n.xdut.xbias.xmla.nsg13_lv_nmos n.xdut.xbias.xmlb.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xbias.xmn2.nsg13_lv_nmos n.xdut.xbias.xmpd.nsg13_lv_pmos n.xdut.xbias.xmp.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xbias.xmpi.nsg13_lv_pmos n.xdut.xbias.xmpr.nsg13_lv_pmos n.xdut.xbias.xmrc.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xbias.xmps.nsg13_lv_pmos n.xdut.xbias.xmrd.nsg13_lv_nmos n.xdut.xbias.xmrs.nsg13_lv_nmos )
-set devices = ( $devices n.xdut.xbias.xmf.nsg13_lv_nmos n.xdut.xbias.xm9.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xmf.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbias.xmp1.nsg13_lv_pmos n.xdut.xbias.xmp2.nsg13_lv_pmos n.xdut.xbias.xmg.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xmsa.nsg13_lv_pmos n.xdut.xbias.xmsb.nsg13_lv_nmos n.xdut.xbias.xmsu.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xmxa.nsg13_lv_nmos n.xdut.xbias.xmxb.nsg13_lv_nmos n.xdut.xbias.xmxla.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xmxlb.nsg13_lv_pmos n.xdut.xbias.xmxt.nsg13_lv_nmos n.xdut.xbias.xmc.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xmpa.nsg13_lv_pmos n.xdut.xbias.xmpk1.nsg13_lv_pmos n.xdut.xbias.xmpk2.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xmpc.nsg13_lv_pmos n.xdut.xbias.xmk.nsg13_lv_nmos n.xdut.xbias.xmdd.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xbias.xmdo.nsg13_lv_pmos )
 foreach dev $devices
   let vds = @{$dev}[vds]
   let vdsat = @{$dev}[vdss]
