@@ -457,7 +457,7 @@ T {Q1: one emitter,
 190 uA at 27 C} 3640 160 0 0 0.15 0.15 {}
 T {Q2: eight emitters, at
 least 15 uA each at ss_cold} 3990 60 0 0 0.15 0.15 {}
-T {R1: 283 ohm, 54 mV / R1} 3990 190 0 0 0.15 0.15 {}
+T {R1: about 280 ohm, 54 mV / R1} 3990 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4040 -420 0 0 {name=MSA l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -420 0 0 {name=l205 lab=PG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4040 -100 0 0 {name=MSB l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -531,7 +531,7 @@ T {QA, QB, QC, QD: one emitter each,
 15 uA or more at every corner} 4560 340 0 0 0.15 0.15 {}
 T {MPA: 25 uA PTAT} 4620 -300 0 0 0.15 0.15 {}
 T {MPK1, MPK2: I_flat
-into QB, 28 uA} 4880 -300 0 0 0.15 0.15 {}
+into QB, 34 uA at 27 C} 4880 -300 0 0 0.15 0.15 {}
 T {RF: 1 kohm, lifts F and E
 so that MK has VDS} 4660 360 0 0 0.15 0.15 {}
 T {MK: takes E's current, its
@@ -539,4 +539,4 @@ gate set by QB's collector} 4940 250 0 0 0.15 0.15 {}
 T {CK: 0.1 pF, loop pole} 4700 -120 0 0 0.15 0.15 {}
 T {MPC: 50 uA PTAT} 5040 -300 0 0 0.15 0.15 {}
 T {MDD, MDO: IDET = I(QD) / 2,
-T^2 / R, 22 uA at 27 C} 5180 -300 0 0 0.15 0.15 {}
+T^2 / R, about 20 uA at 27 C} 5180 -300 0 0 0.15 0.15 {}

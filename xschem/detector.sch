@@ -29,8 +29,8 @@ N 280 -300 280 -230 {lab=IDET}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -200 0 0 {name=MSW l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -200 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 280 -200 0 0 {name=l3 lab=VSS}
-T {MSW: passes IDET while EN is high, wide
-for 37 uA at ss_hot} 140 -260 0 0 0.15 0.15 {}
+T {MSW: passes IDET while EN is high,
+wide so that it drops little at ss_hot} 140 -260 0 0 0.15 0.15 {}
 N 280 -170 280 -30 {lab=NBD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MDIO l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 240 0 240 -60 {lab=NBD}
@@ -38,8 +38,8 @@ N 240 -60 280 -60 {lab=NBD}
 N 280 30 280 500 {lab=VSS}
 N 280 0 310 0 {lab=VSS}
 N 310 0 310 500 {lab=VSS}
-T {MDIO: IDET diode, 22 uA at
-27 C as T^2 / R, reference
+T {MDIO: IDET diode, about 20 uA
+at 27 C as T^2 / R, reference
 of every tail} 120 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -80 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 360 -110 360 -140 {lab=NBD}
