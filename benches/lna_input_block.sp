@@ -113,13 +113,22 @@ set devices = ( $devices n.xcore.xinput.xmcs.nsg13_lv_nmos )
 * bias_cgm
 set devices = ( $devices n.xbias.xm1.nsg13_lv_nmos n.xbias.xm2.nsg13_lv_nmos n.xbias.xm3.nsg13_lv_pmos )
 set devices = ( $devices n.xbias.xm4.nsg13_lv_pmos n.xbias.xm5.nsg13_lv_pmos n.xbias.xm6.nsg13_lv_pmos )
-set devices = ( $devices n.xbias.xm7.nsg13_lv_pmos n.xbias.xm8.nsg13_lv_pmos n.xbias.xmt.nsg13_lv_pmos )
-set devices = ( $devices n.xbias.xma.nsg13_lv_pmos n.xbias.xmb.nsg13_lv_pmos n.xbias.xmla.nsg13_lv_nmos )
-set devices = ( $devices n.xbias.xmlb.nsg13_lv_nmos n.xbias.xmn2.nsg13_lv_nmos n.xbias.xmpd.nsg13_lv_pmos )
-set devices = ( $devices n.xbias.xmp.nsg13_lv_pmos n.xbias.xmpi.nsg13_lv_pmos n.xbias.xmpr.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xms1.nsg13_lv_nmos )
+set devices = ( $devices n.xbias.xmsn.nsg13_lv_nmos n.xbias.xmsp.nsg13_lv_pmos n.xbias.xmq.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xmqn.nsg13_lv_nmos n.xbias.xmt.nsg13_lv_pmos n.xbias.xma.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xmb.nsg13_lv_pmos n.xbias.xmla.nsg13_lv_nmos n.xbias.xmlb.nsg13_lv_nmos )
+set devices = ( $devices n.xbias.xmn2.nsg13_lv_nmos n.xbias.xmpd.nsg13_lv_pmos n.xbias.xmp.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xmpi.nsg13_lv_pmos n.xbias.xmpr.nsg13_lv_pmos n.xbias.xmrc.nsg13_lv_nmos )
 set devices = ( $devices n.xbias.xmpib.nsg13_lv_pmos n.xbias.xmprb.nsg13_lv_pmos n.xbias.xmpsb.nsg13_lv_pmos )
-set devices = ( $devices n.xbias.xmrc.nsg13_lv_nmos n.xbias.xmps.nsg13_lv_pmos n.xbias.xmrd.nsg13_lv_nmos )
-set devices = ( $devices n.xbias.xmrs.nsg13_lv_nmos n.xbias.xmf.nsg13_lv_nmos )
+set devices = ( $devices n.xbias.xmps.nsg13_lv_pmos n.xbias.xmrd.nsg13_lv_nmos n.xbias.xmrs.nsg13_lv_nmos )
+set devices = ( $devices n.xbias.xmf.nsg13_lv_nmos )
+set devices = ( $devices n.xbias.xmp1.nsg13_lv_pmos n.xbias.xmp2.nsg13_lv_pmos n.xbias.xmg.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xmsa.nsg13_lv_pmos n.xbias.xmsb.nsg13_lv_nmos n.xbias.xmsu.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xmxa.nsg13_lv_nmos n.xbias.xmxb.nsg13_lv_nmos n.xbias.xmxla.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xmxlb.nsg13_lv_pmos n.xbias.xmxt.nsg13_lv_nmos n.xbias.xmc.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xmpa.nsg13_lv_pmos n.xbias.xmpk1.nsg13_lv_pmos n.xbias.xmpk2.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xmpc.nsg13_lv_pmos n.xbias.xmk.nsg13_lv_nmos n.xbias.xmdd.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xmdo.nsg13_lv_pmos )
 foreach dev $devices
   let vds = @{$dev}[vds]
   let vdsat = @{$dev}[vdss]
