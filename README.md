@@ -9,13 +9,21 @@ no RF instruments, a loopback path feeds the PA's own -10 dBm tone through a 30 
 attenuator into the LNA, and a square-law detector turns the chain's gain into a DC change
 at the DET pad.
 
-The LNA's input is a common-gate device at L = 0.13 um on a current sink, with its own 225 ohm
-rppd drain load. Two cascoded transconductors drive the tank: gm_t senses the CG drain and
-gm_c the CG source. The CG's channel noise reaches its source and drain with opposite signs,
-so with gm_c = gm_t·R_D/Rs it cancels on the tank, while the signal adds. The tank's 200 ohm
-rppd feed carries their DC and sets most of the tank's loss. The gyrator's gm1 and gm2 are
+The LNA's input is a common-gate device at L = 0.13 um on a current sink, with its own 150 ohm
+rppd drain load. Two npn13G2 HBTs drive the tank through a shared cascode: gm_t senses the CG
+drain and gm_c (ten emitters at about 1 mA) the CG source. The CG's channel noise reaches its
+source and drain with opposite signs, so with gm_c·Rs = gm_t·R_D it cancels on the tank,
+while the signal adds. The HBTs' bases are AC-coupled and biased from a diode-connected
+npn13G2 fed by a PTAT current, so their gm holds over temperature. The tank's 150 ohm rppd
+feed carries their DC and sets most of the tank's loss. The gyrator's gm1 and gm2 are
 biased from a replica loop that holds the replica's gm against an rppd step, and the code
 switches binary-weighted branches of both.
+
+The bias cell holds a constant-gm beta multiplier and an HBT ΔVBE core (an 8:1 emitter ratio
+over rppd), each with its own start-up. The HBT core gives the PTAT current for gm_c and gm_t
+and, with a flat VBE/R current, the detector's readout current I_PTAT²/I_flat from an
+alternating translinear loop. The detector's DET change goes as I·R/(n²·UT²), so a T²/R
+readout current into an rppd load holds it over temperature.
 
 ```
  TX ──┬── Mtx ──┬── ANT (pad)

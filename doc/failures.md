@@ -448,6 +448,44 @@ chip than rx_ac's sample N (it picked codes 0, 1 and 4 where rx_ac picked 2, 0 a
 RF chain now comes first in huia_front, and loopback includes rx_ac's gate drivers in the
 same place. The picks and the gains then agree with rx_ac's to 0.001 dB.
 
+## HBT bias cell and detector readout, third cut
+
+The figures come from the det_law, bias_kick and startup benches and from scratch decks
+built from the det_law circuit while the cell was designed.
+
+**Q2 under 15 uA per emitter at ss_cold.** With the core at 150 uA at tt, Q2's eight
+emitters carried 13 uA each at ss_cold. R1 is now about 280 ohm, so the core runs at 194 uA
+at tt and 136 uA at ss_cold (17 uA per emitter). The pMOS mirror MP1/MP2 went from 48 um at
+L = 2 um to 150 um at L = 1 um, because at 1.08 V the narrow one left Q2's VCE under 0.3 V.
+The cell now draws about 0.66 mA at tt against the plan's 0.3 mA. Supply power stays under
+the specification's limit (10.3 mW at tt in the power bench).
+
+**The core rested at zero current at ss_cold.** The first start-up was a pMOS from PG to VSS
+gated by X. At -40 C Q1's leakage alone holds X near 0.6 V, so that device saw only 0.3 V and
+the cell had a stable state with no current. A 0.15 uA sink on X made a second stable state
+near 0.17 uA. The start-up now compares a copy of the core current (MSA) with a 0.15 uA
+reference from the constant-gm cell (MSB), and pulls PG down while the copy is smaller.
+
+**The VBE/R amplifier rang.** With 0.1 pF on its output the amplifier's kick decayed only
+14 dB with 63 % undershoot, and a 1.3 pF Miller capacitor left a slow tail (10.6 dB). 1.2 pF
+from its output to VDD gives 57 to 82 dB on bias_kick.
+
+**A weak-inversion pMOS readout in moderate inversion.** The first pair (40 um, L = 1 um,
+8 uA) had gm/I of 17.7 against 23.6 at ff_hot, and the output mirror's ro (1.1 Mohm) loaded
+the 185 kohm load by 12 to 23 %, which gave -2.07 dB at ff_hot. A cascode with its gate on the
+mirror node left the output device in triode at ss_cold. The readout now has a wide-swing
+cascode mirror and an 80 um pair at L = 0.5 um. A 160 um pair settled too slowly at ss_cold.
+
+**What is left over temperature is supply.** On det_law the new readout spans -0.97 to
++0.59 dB over the corners, against -2.55 to +1.52 dB for the second cut's. About -0.44 dB at
+each 1.08 V corner and +0.34 dB at ff_cold come from the supply alone.
+
+**Mismatch of the readout current (open).** Over 16 samples at tt on det_law the DET change
+spans -1.07 to +0.78 dB of its nominal value, and the readout current follows it (26.5 to
+44.1 uA). The spread comes from the small mirrors between the translinear loop and the
+readout's tail, at L = 1 to 2 um. The output device stays saturated in every sample (DET with
+the tone off 0.78 to 0.94 V), so the sample that missed in the second cut no longer clips.
+
 ## Gyrator, second cut
 
 Figures in this section come from the gyrator block bench (`signoff sim signoff/huia_front.toml
