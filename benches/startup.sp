@@ -34,23 +34,45 @@ rdet2 det2 0 1meg
 save v(xramped.xrf.xbias.nr) v(xforced.xrf.xbias.nr) v(xramped.xrf.xbias.vs) v(xforced.xrf.xbias.vs)
 + v(xramped.xrf.xbias.er) v(xforced.xrf.xbias.er)
 let worst = 0
+let worst_hbt = 0
 let slowest = 0
+let failed = 0
 foreach ramp 10n 10u 10m
   alterparam tramp = $ramp
   reset
   if $ramp eq 10n
-    tran 2n 3u
+    set step = 2n
+    set stop = 3u
   end
   if $ramp eq 10u
-    tran 20n 15u
+    set step = 20n
+    set stop = 15u
   end
   if $ramp eq 10m
-    tran 5u 10.01m
+    set step = 5u
+    set stop = 10.01m
   end
+
+  * a ramp counts only where a full transient set these afresh; a failed run leaves them so
+  setplot const
+  let valid_now = 0
+  let err_now = 0
+  let err_hbt_now = 0
+  let t_on_now = 0
+  * uic: at t = 0 the ramped chain's supply is 0 V, so its every node is at 0 V, and the forced
+  * chain starts from its .ic. An op here fails at ss_cold, where the unpowered chain's HBT nodes
+  * have no conductance to speak of.
+  tran $step $stop uic
+  strcmp _same $curplot const
+  if $_same eq 0
+    echo "ramp $ramp: the transient gave no data"
+    let failed = failed + 1
+    continue
+  end
+  let last = length(time) - 1
 
   * core current by the drop across the beta multiplier's resistor, CG current by the replica's,
   * HBT cell current by the drop across R1
-  let last = length(time) - 1
   let core = v(xramped.xrf.xbias.nr)[last]
   let core_ref = v(xforced.xrf.xbias.nr)[last]
   let replica = v(xramped.xrf.xbias.vs)[last]
@@ -81,20 +103,40 @@ foreach ramp 10n 10u 10m
   end
   echo "ramp $ramp: err_core $&err_core %, err_replica $&err_replica %, err_hbt $&err_hbt %, t_on $&t_on s"
   set err_text = "$&err"
+  set err_hbt_text = "$&err_hbt"
   set t_on_text = "$&t_on"
+  let valid = (time[last] ge 0.999 * $stop) * (err ge 0) * (err_hbt ge 0) * (err lt 1e6)
+  set valid_text = "$&valid"
   setplot const
+  let valid_now = $valid_text
+  if valid_now lt 1
+    echo "ramp $ramp: the transient stopped before $stop"
+    let failed = failed + 1
+    continue
+  end
   let err_now = $err_text
+  let err_hbt_now = $err_hbt_text
   let t_on_now = $t_on_text
   if err_now > worst
     let worst = err_now
+  end
+  if err_hbt_now > worst_hbt
+    let worst_hbt = err_hbt_now
   end
   if t_on_now > slowest
     let slowest = t_on_now
   end
 end
-let err_pct = worst
-let t_start_us = slowest * 1e6
-echo "err_pct = $&err_pct"
-echo "t_start_us = $&t_start_us"
+* a ramp without data prints no figure, so that the row reads as not measured
+if failed > 0
+  echo "$&failed ramps gave no data: err_pct, err_hbt_pct and t_start_us not measured"
+else
+  let err_pct = worst
+  let err_hbt_pct = worst_hbt
+  let t_start_us = slowest * 1e6
+  echo "err_pct = $&err_pct"
+  echo "err_hbt_pct = $&err_hbt_pct"
+  echo "t_start_us = $&t_start_us"
+end
 .endc
 .end

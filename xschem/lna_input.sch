@@ -21,7 +21,7 @@ T {RBC: 3 kohm, RBD / 10} 660 15 0 0 0.15 0.15 {}
 T {QGD: diode for IGM (100 uA, PTAT),
 the density of QGC} 420 530 0 0 0.15 0.15 {}
 T {RBD: 30 kohm, carries QGD's base current} 380 300 0 0 0.15 0.15 {}
-T {CBD: 0.6 pF, bias node quiet at RF} 720 310 0 0 0.15 0.15 {}
+T {CBD: 0.6 pF, bias node quiet at RF} 600 230 0 0 0.15 0.15 {}
 T {QGC: gm_c, Nx = 10 at 10 IGM} 930 140 0 0 0.15 0.15 {}
 T {QGT: gm_t, Nx = 7 with RET,
 gm_c Rs / R_D} 1130 130 0 0 0.15 0.15 {}
@@ -139,7 +139,11 @@ N 320 500 400 500 {lab=VSS}
 N 400 500 460 500 {lab=VSS}
 N 460 500 620 500 {lab=VSS}
 N 620 500 700 500 {lab=VSS}
-N 700 500 920 500 {lab=VSS}
+N 700 500 800 500 {lab=VSS}
+N 800 500 920 500 {lab=VSS}
+N 700 280 800 280 {lab=IGM}
+N 800 280 800 320 {lab=IGM}
+N 800 380 800 500 {lab=VSS}
 N 920 500 1120 500 {lab=VSS}
 N 1120 500 1260 500 {lab=VSS}
 N 1260 500 1450 500 {lab=VSS}
@@ -188,3 +192,7 @@ C {sg13g2_pr/cap_cmim.sym} 320 290 0 0 {name=CNS model=cap_cmim w=36e-6 l=36e-6 
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 290 0 0 {name=MSD l=0.2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l7 lab=VSS}
 C {sg13g2_pr/rppd.sym} 220 380 0 0 {name=RSD w=2e-6 l=3.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 350 0 0 {name=RBL w=0.5e-6 l=1970e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RBL: 1 Mohm, a DC
+path for IGM while
+QGD is cold and off} 810 400 0 0 0.15 0.15 {}
