@@ -40,17 +40,20 @@ let failed = 0
 foreach ramp 10n 10u 10m
   alterparam tramp = $ramp
   reset
+  * every ramp's first step is 0.2 ns: with uic the forced chain starts from its .ic at full
+  * supply, and a longer first step there stalls at the first time point
+  set step = 2n
   if $ramp eq 10n
-    set step = 2n
     set stop = 3u
+    set limit = 2n
   end
   if $ramp eq 10u
-    set step = 20n
     set stop = 15u
+    set limit = 20n
   end
   if $ramp eq 10m
-    set step = 5u
     set stop = 10.01m
+    set limit = 5u
   end
 
   * a ramp counts only where a full transient set these afresh; a failed run leaves them so
@@ -62,7 +65,7 @@ foreach ramp 10n 10u 10m
   * uic: at t = 0 the ramped chain's supply is 0 V, so its every node is at 0 V, and the forced
   * chain starts from its .ic. An op here fails at ss_cold, where the unpowered chain's HBT nodes
   * have no conductance to speak of.
-  tran $step $stop uic
+  tran $step $stop 0 $limit uic
   strcmp _same $curplot const
   if $_same eq 0
     echo "ramp $ramp: the transient gave no data"
