@@ -51,8 +51,8 @@ CG's gm moves less over corners} 2860 -300 0 0 0.15 0.15 {}
 T {CG gate from a replica finger} 2900 -470 0 0 0.2 0.2 {}
 T {MPR, MPRB: ICG into the
 replica CG finger, as MPI} 3180 -350 0 0 0.15 0.15 {}
-T {CD: 10 pF, holds the CG gate at RF;
-the gate's swing raises the input's real part} 2780 -160 0 0 0.15 0.15 {}
+T {CD: 0.5 pF, replica node only;
+the CG gate has its own RC in lna_input} 2780 -160 0 0 0.15 0.15 {}
 T {MRC: one CG finger, diode} 3200 -110 0 0 0.15 0.15 {}
 T {MRS: two sink fingers, take
 ICG from MRC and ICG from MF} 3200 -45 0 0 0.15 0.15 {}
@@ -309,7 +309,7 @@ C {opin.sym} 3000 -360 0 0 {name=p1 lab=ICG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -420 0 0 {name=MPR l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -420 0 1 {name=MPRB l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 2960 -250 0 1 {name=p0 lab=VGCG}
-C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=CD model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=CD model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 -150 0 0 {name=MRC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 0 0 1 {name=MRS l=0.2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3160 100 0 0 {name=RR2 w=1e-6 l=2.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

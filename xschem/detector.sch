@@ -225,7 +225,7 @@ for a gain near 1, 8 uA gives about
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -330 0 1 {name=MFB l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -330 2420 -360 {lab=VDD}
 N 2420 -500 2420 -360 {lab=VDD}
-T {MFB: 8 uA follower source, 4 x MFD} 2430 -460 0 0 0.15 0.15 {}
+T {MFB: 32 uA follower source, 4 x MFD} 2430 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -330 0 0 {name=MFD l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2560 -330 2560 -360 {lab=VDD}
 N 2560 -500 2560 -360 {lab=VDD}
@@ -234,11 +234,12 @@ N 2490 -330 2490 -270 {lab=PF}
 N 2490 -270 2560 -270 {lab=PF}
 N 2560 -300 2560 -200 {lab=PF}
 T {MFD: follower bias diode} 2570 -300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -170 0 0 {name=MFN l=1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -170 0 0 {name=MFN l=1u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -170 0 0 {name=l54 lab=NBD}
 N 2560 -170 2560 -140 {lab=VSS}
 N 2560 -140 2560 500 {lab=VSS}
-T {MFN: 2 uA, MDIO / 10} 2570 -130 0 0 0.15 0.15 {}
+T {MFN: 8 uA, MDIO / 2.5, so DET powers up
+within 300 ns at ss_cold} 2570 -130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2620 -400 0 0 {name=MFU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2600 -400 0 0 {name=l56 lab=EN}
 N 2640 -400 2640 -430 {lab=VDD}

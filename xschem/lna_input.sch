@@ -11,6 +11,10 @@ less series reactance, lower real part at RXS} 60 40 0 0 0.15 0.15 {}
 T {MCG: 80 fingers of 2u, 1.7 mA,
 matched input near 50 ohm} 190 0 0 0 0.15 0.15 {}
 T {RD: 150 ohm, R_D = Rs gm_c / gm_t} 190 -150 0 0 0.15 0.15 {}
+T {RGF: 20 kohm, keeps CGF off
+the bias cell's replica loop} 350 -200 0 0 0.15 0.15 {}
+T {CGF: 10 pF, holds the CG gate at RF,
+about 5 ohm off the input's real part} 150 130 0 0 0.15 0.15 {}
 T {CWCGD: CG drain wire} 500 50 0 0 0.15 0.15 {}
 T {CGT: 0.5 pF, bottom plate on the base side} 500 -100 0 0 0.15 0.15 {}
 T {RBT: 6.7 kohm, RBD / 4.5, as QGT carries
@@ -49,8 +53,11 @@ N 60 100 60 120 {lab=RXS}
 N 60 180 60 500 {lab=VSS}
 N 140 130 140 500 {lab=VSS}
 N 0 -220 340 -220 {lab=VGCG}
-N 340 -220 340 40 {lab=VGCG}
-N 340 40 360 40 {lab=VGCG}
+N 340 -220 340 -170 {lab=VGCG}
+N 340 -110 340 40 {lab=VGF}
+N 340 40 360 40 {lab=VGF}
+N 300 40 340 40 {lab=VGF}
+N 300 40 300 60 {lab=VGF}
 N 400 -500 400 -130 {lab=VDD}
 N 400 -70 400 -40 {lab=CGD}
 N 400 -40 400 10 {lab=CGD}
@@ -156,6 +163,9 @@ C {ipin.sym} 520 280 0 0 {name=p4 lab=IGM}
 C {iopin.sym} 1300 -300 0 0 {name=p1 lab=TANK}
 C {sg13g2_pr/cap_cpara.sym} 60 150 0 0 {name=CWRXS model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_rfcmim.sym} 140 100 3 0 {name=CIN model=cap_rfcmim lvs_model=rfcmim w=110e-6 l=110e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 340 -140 0 0 {name=RGF w=0.5e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 300 90 0 0 {name=CGF model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 120 0 0 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 40 0 0 {name=MCG l=0.13u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 40 0 0 {name=l1 lab=VSS}
 C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RD w=10e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
