@@ -212,7 +212,7 @@ N 2300 -280 2300 -250 {lab=DO}
 N 2300 -190 2300 500 {lab=VSS}
 T {RB: 315 kohm lower arm, 185 kohm
 on DO, the readout's gain} 2230 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=MF l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=MF l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 -280 2380 -100 {lab=DO}
 N 2420 -70 2420 500 {lab=VSS}
 N 2420 -100 2450 -100 {lab=DET}
@@ -220,13 +220,14 @@ N 2450 -100 2450 -160 {lab=DET}
 N 2420 -160 2450 -160 {lab=DET}
 N 2420 -300 2420 -130 {lab=DET}
 T {MF: pad follower, own well on its source
-for a gain near 1, 8 uA gives about
-4 ns on the 1 pF pad} 2330 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -330 0 1 {name=MFB l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+for a gain near 1; wide, so that its VSG
+at 32 uA leaves MFB saturated at 1.08 V} 2330 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -330 0 1 {name=MFB l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -330 2420 -360 {lab=VDD}
 N 2420 -500 2420 -360 {lab=VDD}
-T {MFB: 32 uA follower source, 4 x MFD} 2430 -460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -330 0 0 {name=MFD l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MFB: 32 uA follower source, 4 x MFD,
+slews the 1 pF pad in about 30 ns} 2430 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -330 0 0 {name=MFD l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2560 -330 2560 -360 {lab=VDD}
 N 2560 -500 2560 -360 {lab=VDD}
 N 2460 -330 2520 -330 {lab=PF}

@@ -23,7 +23,8 @@ T {CWCGS: CG source wire} 470 170 0 0 0.15 0.15 {}
 T {CGC: 2 pF, bottom plate on the base side} 640 200 0 0 0.15 0.15 {}
 T {RBC: 3 kohm, RBD / 10} 660 15 0 0 0.15 0.15 {}
 T {QGD: diode for IGM (100 uA, PTAT),
-the density of QGC} 420 530 0 0 0.15 0.15 {}
+the density of QGC; QGD, QGC and QGT
+with the model's self-heating off} 420 530 0 0 0.15 0.15 {}
 T {RBD: 30 kohm, carries QGD's base current} 380 300 0 0 0.15 0.15 {}
 T {CBD: 0.6 pF, bias node quiet at RF} 600 230 0 0 0.15 0.15 {}
 T {QGC: gm_c, Nx = 10 at 10 IGM} 930 140 0 0 0.15 0.15 {}
@@ -177,13 +178,13 @@ C {sg13g2_pr/rppd.sym} 800 10 2 1 {name=RBT w=0.5e-6 l=12.7e-6 model=rppd body=V
 C {sg13g2_pr/cap_cpara.sym} 460 150 0 0 {name=CWCGS model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 700 160 3 0 {name=CGC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 750 100 0 0 {name=RBC w=0.5e-6 l=5.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 600 380 0 0 {name=QGD model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 380 0 0 {name=QGD model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 380 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/rppd.sym} 560 320 0 0 {name=RBD w=0.5e-6 l=57e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 700 330 0 0 {name=CBD model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 900 160 0 0 {name=QGC model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 900 160 0 0 {name=QGC model="npn13G2 selft=0" spiceprefix=X Nx=10}
 C {lab_pin.sym} 920 160 0 1 {name=l9 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1100 160 0 0 {name=QGT model=npn13G2 spiceprefix=X Nx=7}
+C {sg13g2_pr/npn13G2.sym} 1100 160 0 0 {name=QGT model="npn13G2 selft=0" spiceprefix=X Nx=7}
 C {lab_pin.sym} 1120 160 0 1 {name=l10 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1120 250 0 0 {name=RET w=10e-6 l=0.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MCS l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}

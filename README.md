@@ -186,18 +186,18 @@ largest gain at 2.45 GHz. The times are for one corner on one core of this machi
 |---|---|---|
 | sw_sp | Switch alone, TX mode, three 50 ohm ports: loss TX to ANT and isolation TX to RX | 2 s |
 | sw_p1db | Switch alone, TX mode, swept power at TX: input P1dB | 7 s |
-| rx_ac | Whole chain, RX mode, every code: band gain, S11, f0 of every code, trim cover, tank C1, Q and Rp, Zin at ANT, every device's region and Vds - Vdsat | 25 s |
+| rx_ac | Whole chain, RX mode, every code: band gain, S11, f0 of every code, trim cover, tank C1, Q and Rp, Zin at ANT, every MOS device's region and Vds - Vdsat, every input HBT's VCE, VBE and collector current | 25 s |
 | rx_noise | Whole chain at the picked code: NF at 2.45 GHz referred to a 290 K source, and each device's share of the output noise | 5 s |
 | rx_kstab | Whole chain, every code, 0.1 to 10 GHz: Rollett K | 5 s |
 | tank_kick | Whole chain, every code, 10 fC into the tank: decay of the ringing from the first 4 ns to 20 to 30 ns | 20 s |
-| rx_tran | Whole chain with the logic, TX to RX, then a -50 dBm tone at ANT: gain | 75 to 140 s |
-| startup | Two whole chains with the logic, one ramped from 0 V in 10 ns, 10 us and 10 ms, one forced: bias error | 90 s |
+| rx_tran | Whole chain with the logic, code picked on the same chain with its state register held in RX, then TX to RX through the logic and a -50 dBm tone at ANT: gain | 75 to 160 s |
+| startup | Two whole chains with the logic, one ramped from 0 V in 10 ns, 10 us and 10 ms, one forced: error of the constant-gm cell's and the HBT cell's currents | 90 s |
 | loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 206 to 253 s in the CI run of fe0accf, with eight runs at a time |
 | det_law | Detector and bias cell alone, tone at RX off, then two levels 3 dB apart: DET change, square law, settling, supply current | 30 s |
 | power | Whole chain with the logic in test mode with the loopback on: supply power | 20 s |
 | lna_p1db | LNA core with the bias cell from 50 ohm at RXS: input P1dB | 25 s |
-| bias_kick | LNA core, bias cell and detector, a 1 uA kick into each bias loop (the beta multiplier, the ICG amplifier, the VGCG replica follower, the gyrator's replica loop): decay over ten time constants | 70 s |
-| lna_input_block | Input stage with the real gyrator, follower and bias from 50 ohm at RXS: Zin as R in parallel with C, the CG drain's pole, each device's share of the noise factor, operating points | 7 s |
+| bias_kick | LNA core, bias cell and detector, a 1 uA kick into each bias loop (the beta multiplier, the ICG amplifier, the VGCG replica follower, the gyrator's replica loop, the HBT cell's core, its VBE/R amplifier and its translinear loop): decay over ten time constants | 90 s |
+| lna_input_block | Input stage with the real gyrator, follower and bias from 50 ohm at RXS: Zin as R in parallel with C, the CG drain's pole, each device's share of the noise factor, operating points with the HBTs' VCE, VBE, collector current and gm | 7 s |
 | gyrator_block | Gyrator with a stand-in for the rest of the tank: f0 of every code, C1, tank impedance, noise share, supply current | 20 s |
 
 The kit's MOS models compute junction areas from w and ng, and the junction capacitance was
