@@ -343,3 +343,173 @@ benches. They are open in the plan and in ``signoff/pending``.
        cell's pMOS output M5 has 0.17 to 0.25 V at 1.08 V and leaves saturation at ss_hot.
        The loop uses current ratios only, so f0 moves little, but IGYR is not 20 uA there.
      - Listed under headroom in ``signoff/pending``.
+
+Review of the third cut of the input stage
+------------------------------------------
+
+The second cut missed its noise figure at ss_hot and ff_hot, S11 at every corner and the
+detector's tracking at ff_hot and in one mismatch sample. The third cut moves gm_c and gm_t to
+npn13G2 HBTs biased from a PTAT current, lowers R_D to 150 ohm, narrows Mlb and Mtx, and gives
+the detector's readout an HBT current that rises as T². The plan was read by one reviewer
+with only the specification, the plan, the locked limits and the kit notes, who worked each
+case by hand. The findings follow with the figure that now covers each, printed by the named
+bench at every corner. The values quoted are from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3-1
+     - With R_D at 150 ohm the CG gives about 52 ohm, Mrx adds about 6 ohm at ANT (13 ohm
+       at ss_hot), and rppd is 12 % high at ss_hot, so the real part reaches about 69 ohm
+       there and S11 about -9.0 dB.
+     - high
+     - A wider CG did not lower the real part on the block bench (52.6 against 52.3 ohm
+       from 200 to 280 um). The CG gate's swing on its bias capacitor was worth about
+       7 ohm, so the CG gate now has its own 20 kohm and 10 pF, Cin is 18 pF, and the CG's
+       current comes half from the constant-gm cell and half from VDD over rppd. The input is 46.0 to 59.5 ohm in parallel with 0.76 to 0.79 pF at ANT, and S11 is -9.93 dB at worst (ss_hot) and -10.32 dB or better over the 16 samples. The real part leaves the plan's 45 to 58 ohm at the slow corners (``zin_window`` in ``signoff/pending``).
+     - ``rx_ac.zin_par_ohm``, ``rx_ac.zin_par_pf`` and ``rx_ac.s11_max_db`` at every
+       corner, and ``s11_mismatch`` over 16 samples
+   * - R3-2
+     - The noise table left out Friis with the switch, and an HBT at a constant 1 mA
+       gives 26 mS at 105 C, so NF at ss_hot is about 7.8 dB.
+     - medium
+     - gm_c and gm_t are biased from the HBT cell's PTAT current through a diode at the
+       same current density. NF is 5.41 to 7.45 dB over the corners (ss_hot worst) and 5.98 to 6.64 dB over the 16 samples.
+     - ``rx_noise.nf_db`` at every corner and ``nf_mismatch``, and the block bench's
+       line-by-line noise in the next table
+   * - R3-3
+     - VCE of 0.3 V is under the model's 0.4 V floor, and an uncompensated base-current
+       drop moves the current by 0.64 to 1.38 times over temperature.
+     - medium
+     - The cascode sits in its own p-well at 120 um with its gate at 0.98·VDD, and each
+       base resistor is the diode's base resistor scaled by the current ratio. Every HBT keeps VCE at 0.42 V or more at the five corners (gm_t at ss_cold), and VBE is 0.69 to 0.85 V. gm_c carries 0.67 mA at ss_cold, 1.00 mA at tt and 1.12 to 1.38 mA at the hot corners.
+     - ``rx_ac.qgc_vce_v``, ``qgt_vce_v``, ``qgd_vce_v`` and the collector currents at
+       every corner, and ``rx_noise`` at ss_cold and ss_hot
+   * - R3-4
+     - A stacked translinear loop needs 1.46 to 1.62 V, an npn readout pair needs its bases
+       near 1.0 V at -40 C, and under 15 uA VBE falls below 0.65 V at 105 C.
+     - medium
+     - An alternating loop (QA up, QB down, QC up, QD down) with 17 uA or more per emitter,
+       and a weak-inversion pMOS readout pair. The tracking error is 1.21 dB at worst over the corners (ss_hot) and 1.46 dB over the 16 samples, inside the plan's 1.5 dB, and DET changes by 11.85 mV or more.
+     - ``loopback.track_db`` at every corner and over 16 samples, and ``det_law``
+   * - R3-5
+     - The ΔVBE core rests at zero current, and neither bias_kick nor startup covered it.
+     - medium
+     - The core has its own start-up (a copy of its current against 0.15 uA from the
+       constant-gm cell), runs whenever the chip is powered, and is in both benches. The
+       planted start-up fault still applies and is caught. The cells' currents after every ramp are within 1.6e-7 % of a forced start, and the worst bias loop decays 28.32 dB (ff_cold).
+     - ``startup.err_hbt_pct`` at every ramp and corner (within ``bias_startup``), and
+       ``bias_kick.decay_ptat_db``, ``decay_vbe_db`` and ``decay_loop_db`` (within
+       ``bias_loop_stable``)
+
+Input stage on its block bench, third cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lna_input_block bench drives RXS from 50 ohm with 0.39 pF for the pad and the switch,
+and loads the stage with the real gyrator, follower and bias cell, whose HBT cell now feeds
+IGM. Its noise factor above 1, referred to RXS with the source at 290 K, came out as follows
+against the plan's third-cut lines (`signoff sim signoff/huia_front.toml lna_input_block
+--corner tt,ss_hot,ff_hot --samples 0` on commit 86990a5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Line
+     - tt
+     - ss_hot
+     - ff_hot
+     - Plan, tt and ss_hot
+   * - CG channel, after cancellation
+     - < 0.02
+     - < 0.02
+     - < 0.03
+     - 0.05, 0.1
+   * - Sink and its degeneration
+     - 0.50
+     - 0.54
+     - 0.68
+     - 0.55, 0.6
+   * - R_D
+     - 0.36
+     - 0.46
+     - 0.47
+     - 0.39, 0.47
+   * - gm_c (QGC and its base resistor)
+     - 1.00
+     - 1.36
+     - 1.22
+     - 0.65, 0.95
+   * - gm_t (QGT, its emitter and base resistors)
+     - 0.27
+     - 0.37
+     - 0.36
+     - 0.18, 0.24
+   * - Gyrator and tank feed
+     - 0.35
+     - 0.47
+     - 0.39
+     - 0.45, 0.9
+   * - Follower, cascode, bias and the rest
+     - 0.20
+     - 0.30
+     - 0.25
+     - 0.12, 0.15
+   * - Sum (core NF)
+     - 2.68 (5.7 dB)
+     - 3.49 (6.5 dB)
+     - 3.37 (6.4 dB)
+     - 2.39, 3.41
+
+The sum lands near the plan's, but gm_c's line is about 1.5 times its estimate. With
+0.93 pF at the input only about 0.45 of the EMF reaches the CG source rather than 0.5, and
+the HBT's base resistance counts more than the hand estimate allowed. The gyrator's line is
+lower than planned, because the larger gain ahead of the tank divides it. gm_c and gm_t carry
+1.00 and 0.45 mA at tt, 1.12 and 0.51 mA at ss_hot and 1.38 and 0.61 mA at ff_hot, with VCE
+of 0.44 V or more, so their gm (36, 32 and 39 mS for gm_c) holds within about 10 % over
+temperature. The CG drain's pole is at 6.5 GHz or more.
+
+Findings on the plan from the third cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Finding
+     - What the benches showed
+     - Where it stands
+   * - HBT mismatch
+     - The kit draws each npn13G2 instance's emitter area with 10 % sigma whatever its
+       emitter count, so the diode into gm_c cannot match to 2 %. gm_c's current spreads
+       about 11 % (one sigma). Emitter degeneration fixed it but broke VCE at 1.08 V.
+     - ``hbt_mirror_mismatch`` in ``signoff/pending``. NF, S11 and gain hold over the 16
+       samples.
+   * - Real part window
+     - The CG's real part follows the process and supply more than the plan took, and no
+       mix of constant-gm and VDD-over-rppd current brought it into 45 to 58 ohm at ff_cold
+       and the slow corners at once.
+     - ``zin_window`` in ``signoff/pending``. S11 is met everywhere.
+   * - CG gate capacitor and the replica loop
+     - A 10 pF capacitor on VGCG, which took about 5 ohm off the input's real part, slowed
+       the replica follower so that bias_loop_stable fell to 16.5 dB. The CG gate now has its
+       own 20 kohm and 10 pF, and the replica node keeps 0.5 pF.
+     - ``bias_kick.decay_replica_db`` at every corner.
+   * - Operating point with HBTs
+     - The chain's operating point needs gmin stepping at every corner, and stalled on the
+       HBT diode at ss_cold and in some mismatch samples. IGM now has a 1 Mohm DC path, and
+       the input stage's HBTs run without the model's self-heating (they heat alike by under
+       1 K). The HBT cell keeps its self-heating, which moves its current by about 2.5 %.
+     - Every bench runs at every corner and sample in the CI run.
+   * - DET power-up at ss_cold
+     - The pad follower's current follows the readout's T² current, so DET slewed for about
+       550 ns at ss_cold and was read before it settled (4.9 dB of tracking error). The
+       follower runs at four times its old current, and is four times wider so that its
+       current source keeps its headroom at 1.08 V.
+     - ``loopback.track_db`` at ss_cold and ss_hot.

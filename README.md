@@ -39,72 +39,74 @@ readout current into an rppd load holds it over temperature.
 ## Results
 
 These figures are the spec table that `signoff run signoff/huia_front.toml` wrote in the
-run of `.ci/run` on a clean clone of commit fe0accf on 2026-12-24, with an empty HOME. Every
-figure comes from the schematic netlists (no part is drawn yet), at tt, ss_hot, ss_cold,
-ff_hot and ff_cold, and the mismatch rows from 16 fixed seeds at tt. The run ended SIGNOFF
-OPEN with exit 0. Every row that misses is listed in `signoff/pending`, and the planted
-start-up fault was caught.
+run of `.ci/run` on a clean clone of commit 86990a5 on 2026-12-24, with an empty HOME and the
+shared documents beside it. Every figure comes from the schematic netlists (no part is drawn
+yet), at tt, ss_hot, ss_cold, ff_hot and ff_cold, and the mismatch rows from 16 fixed seeds at
+tt. The run ended SIGNOFF OPEN with exit 0: every receive row is met, and the rows that fail
+are the model's and the logic's, which are not built yet and are listed in `signoff/pending`.
+The planted start-up fault was caught.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Gain from half the EMF at ANT to RX, 2.40 to 2.48 GHz (dB) | >= 10 | 14.04 | 13.29 | 13.98 | 11.23 | 13.26 | met |
-| Noise figure ANT to RX at 2.45 GHz (dB) | <= 8 | 7.45 | 8.62 | 7.28 | 8.53 | 6.53 | missed at ss_hot and ff_hot |
-| S11 at ANT, RX mode, band (dB) | <= -9 | -8.01 | -7.52 | -8.16 | -7.72 | -8.34 | missed |
-| Margin by which codes 0 and 7 bracket 2.45 GHz (MHz) | >= 0 | 707 | 638 | 881 | 787 | 343 | met |
-| Transient gain after the logic switches TX to RX (dB) | >= 10 | 14.03 | 13.21 | 13.98 | 11.19 | 13.34 | met |
-| Detector-reported gain against the bench's gain (dB) | <= 2 | 0.00 | 1.85 | 1.21 | 2.41 | 1.75 | missed at ff_hot |
-| DET change, loopback off to on (mV, project row) | >= 3 | 14.27 | 7.77 | 18.47 | 4.30 | 18.19 | met |
-| Bias loops, worst decay after a kick (dB) | >= 20 | 20.21 | 21.52 | 20.88 | 20.95 | 22.81 | met |
-| LNA input P1dB (dBm, stretch) | >= -30 | -27.76 | -27.87 | -29.89 | -24.15 | -25.68 | met |
+| Gain from half the EMF at ANT to RX, 2.40 to 2.48 GHz (dB) | >= 10 | 16.66 | 16.21 | 16.87 | 15.23 | 16.00 | met |
+| Noise figure ANT to RX at 2.45 GHz (dB) | <= 8 | 6.31 | 7.45 | 5.76 | 7.31 | 5.41 | met |
+| S11 at ANT, RX mode, band (dB) | <= -9 | -10.54 | -9.93 | -10.04 | -10.80 | -10.89 | met |
+| Input at ANT at 2.48 GHz, R in parallel with C (ohm, pF) | | 52.6, 0.78 | 59.5, 0.76 | 59.0, 0.76 | 51.7, 0.76 | 46.0, 0.79 | printed |
+| Margin by which codes 0 and 7 bracket 2.45 GHz (MHz) | >= 0 | 627 | 735 | 849 | 671 | 255 | met |
+| Transient gain after the logic switches TX to RX (dB) | >= 10 | 16.67 | 16.18 | 16.86 | 15.22 | 16.06 | met |
+| Detector-reported gain against the bench's gain (dB) | <= 2 | 0.00 | 1.21 | 0.92 | 0.80 | 1.14 | met |
+| DET change, loopback off to on (mV, project row) | >= 3 | 19.78 | 13.37 | 16.56 | 11.85 | 22.37 | met |
+| Bias loops, worst decay after a kick (dB) | >= 20 | 30.28 | 32.67 | 31.86 | 29.70 | 28.32 | met |
+| Tank ringing decay after a kick, every code (dB) | >= 20 | 47.15 | 48.81 | 46.90 | 55.16 | 48.12 | met |
+| LNA input P1dB (dBm, stretch) | >= -30 | -27.99 | -28.65 | -30.64 | -25.13 | -24.04 | missed at ss_cold |
 
 | Row | Limit | Worst | Where | Range over the run | Status |
 |---|---|---|---|---|---|
-| Gain, mismatch | >= 10 dB | 13.09 dB | tt sample 5 | 13.09 to 14.49 | met |
-| Rollett K, 0.1 to 10 GHz, every code | > 1 | 129.7 | ff_hot | 129.7 to 219.4 | met |
-| Switch loss TX to ANT | <= 1.5 dB | 0.86 dB | ss_hot | 0.64 to 0.86 | met |
-| Switch isolation TX to RX, TX mode | >= 25 dB | 47.99 dB | ff_hot | 47.99 to 50.65 | met |
-| Transient gain after the logic switches TX to RX, tt | >= 10 dB | 14.03 dB | tt | | met |
-| Tank ringing decay after a kick, every code | >= 20 dB | 45.79 dB | ss_cold | 45.79 to 53.95 | met |
-| Tank ringing decay, mismatch | >= 20 dB | 45.90 dB | tt sample 15 | 45.90 to 47.41 | met |
-| Bias current after 10 ns to 10 ms ramps against a forced start | <= 5 % | 1.1e-7 % | ff_hot | | met |
-| Detector tracking, mismatch | <= 2 dB | 2.35 dB | tt sample 9 | 0.01 to 2.35 | missed at sample 9 |
-| Supply power in test mode, loopback on, tt | <= 12 mW | 10.74 mW | tt | | met |
-| Switch P1dB on TX (stretch) | >= 0 dBm | 10.39 dBm | ff_hot | 10.39 to 12.43 | met |
+| Gain, mismatch | >= 10 dB | 14.90 dB | tt sample 4 | 14.90 to 18.06 | met |
+| Noise figure, mismatch | <= 8 dB | 6.64 dB | tt sample 12 | 5.98 to 6.64 | met |
+| S11, mismatch | <= -9 dB | -10.32 dB | tt sample 10 | -10.79 to -10.32 | met |
+| Rollett K, 0.1 to 10 GHz, every code | > 1 | 261.7 | tt | 261.7 to 336.8 | met |
+| Switch loss TX to ANT | <= 1.5 dB | 0.96 dB | ss_hot | 0.69 to 0.96 | met |
+| Switch isolation TX to RX, TX mode | >= 25 dB | 45.55 dB | ff_hot | 45.55 to 47.76 | met |
+| Transient gain after the logic switches TX to RX, tt | >= 10 dB | 16.67 dB | tt | | met |
+| Tank ringing decay, mismatch | >= 20 dB | 46.95 dB | tt sample 7 | 46.95 to 50.87 | met |
+| Bias current after 10 ns to 10 ms ramps against a forced start (both cells) | <= 5 % | 1.6e-7 % | ff_cold | | met |
+| Detector tracking, mismatch | <= 2 dB | 1.46 dB | tt sample 14 | 0.02 to 1.46 | met |
+| Supply power in test mode, loopback on, tt | <= 12 mW | 10.32 mW | tt | | met |
+| Switch P1dB on TX (stretch) | >= 0 dBm | 10.32 dBm | ff_hot | 10.32 to 12.39 | met |
 | Detector enable during reset (project row) | within 0.1 V of 0 | 10 uV | ff_hot | | met |
-| Mtxsh gate between the test states (project row) | within 0.1 V of 0 | 10.7 mV | ff_hot | | met |
+| Mtxsh gate between the test states (project row) | within 0.1 V of 0 | 10.9 mV | ff_hot | | met |
 | Model peak gain against transistors | <= 1 dB | | | | not built |
 | Logic bench failures, reset unknowns, slack, routing | | | | | not built |
 
-The run took about 20 minutes on 8 cores, of which the spec check took 991 s and the
-start-up fault 172 s. The Python tests passed (84). Against the CI run of commit 6230e84 the
-circuits are the same. The loopback bench now runs a shorter RX tone and reads DET 150 ns
-after TEST_ON instead of 180 ns, which moved its figures by 0.01 dB and 0.02 mV at most, and
-the scale constant was renewed for it.
+The spec check took 1677 s of the run. A crossing run (`doc/crossings.md`) shared the machine
+with it on three cores, so an idle machine takes less. The Python tests passed (93).
 
-The detector's tracking still misses at ff_hot and at tt sample 9 of the mismatch run. Four
-attempts on its temperature law and three on its mismatch are recorded in `doc/failures.md`,
-and none is adopted yet. A readout whose tail comes from a local PTAT cell held 16 mismatch
-samples within 0.4 dB on det_law and narrowed the spread over the corners there from -2.71 to
-+1.54 dB to -1.07 to +1.35 dB, but the loopback bench gave -2.02 dB at ss_hot and +2.29 dB at
-ff_cold with it.
+The input stage is the third cut: gm_c and gm_t are npn13G2 HBTs, R_D is 150 ohm, the CG's
+gate has its own 20 kohm and 10 pF, and the switch has Mtx at 110 um, Mlb at 50 um and Mrxsh at
+25 um. The detector's readout is a weak-inversion pMOS pair fed from the HBT cell's
+I_PTAT²/I_flat current. Its line-by-line noise and the review of the cut are in
+`doc/design_review.rst`, and each attempt is in `doc/failures.md`. What the plan asked and the
+design does not yet give (the HBT mirror's 2 % match, the input's 45 to 58 ohm window, the
+HBT cell's current budget, the detector's 0.2 dB mismatch line, the LNA's P1dB at ss_cold,
+headroom and the code steps) is listed in `signoff/pending`.
 
-The picked codes at tt are 2 in rx_ac and loopback. Over the 16 mismatch samples rx_ac
-picked 2, 0, 3, 1, 2, 3, 3, 1, 2, 1, 1, 2, 3, 1, 2, 1 (samples 1 to 16). The loopback bench
-picked 2, 1, 2, 2, 1, 3, 3, 3, 1, 0, 1, 0, 1, 2, 1, 1, because its search runs on a
-logic-free copy of the chain that draws its own mismatch, so the code is picked on another
-chip than the one it measures (`signoff/pending`).
+The input stage's three HBTs are simulated without the model's self-heating. With it, the
+chain's operating point stalled on the HBT diode at ss_cold and in some mismatch samples.
+The diode and its mirrors heat alike, by under 1 K, so their current ratio holds. The HBT
+cell in the bias cell keeps its self-heating, which moves its current by about 2.5 %.
 
-The crossings of the ranges are in `doc/crossings.md` (run on the circuits of commit 6230e84), and
-the second cut's review with its line-by-line noise on the input stage's block bench is in
-`doc/design_review.rst`.
+Every bench picks its code on the chain it measures, and a mismatch sample is the same chip
+in every bench. Over the 16 samples at tt rx_ac and loopback both picked 0, 0, 0, 0, 1, 1, 1,
+3, 2, 2, 2, 3, 1, 4, 2, 3 (samples 1 to 16), and 2 at tt.
 
 ![Gain at every code at tt](doc/rx_gain_tt.png)
 
 The plot is made by `scripts/plot_rx.py` from the rx_ac run at tt of the CI run of commit
-fe0accf. The tank's Q is below 1, so the band is broad, and codes 1 to 3 give within 0.3 dB of
-one another at 2.45 GHz at tt (code 0 is 1.2 dB lower). The codes do not step evenly. Codes 0
-to 3 put f0 at 1.74, 2.19, 2.44 and 2.74 GHz, and codes 4 to 7 jump to 3.62 to 4.12 GHz, against
-the plan's 2.0 to 3.05 GHz in steps of about 6 %. This is listed in `signoff/pending`.
+86990a5. The tank's Q is below 1, so the band is broad, and codes 0 to 3 give within 0.7 dB of
+one another at 2.45 GHz at tt. The codes do not step evenly. Codes 0 to 3 put f0 at 1.82,
+2.25, 2.48 and 2.77 GHz, and codes 4 to 7 jump to 3.62 to 4.13 GHz, against the plan's 2.0 to
+3.05 GHz in steps of about 6 %. This is listed in `signoff/pending`.
 
 ## Ports and modes
 

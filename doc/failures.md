@@ -486,6 +486,33 @@ spans -1.07 to +0.78 dB of its nominal value, and the readout current follows it
 readout's tail, at L = 1 to 2 um. The output device stays saturated in every sample (DET with
 the tone off 0.78 to 0.94 V), so the sample that missed in the second cut no longer clips.
 
+## Whole chain, third cut
+
+**The operating point stalled on the HBT diode.** At ss_cold the chain's operating point needs
+gmin stepping, and at one code of the search, in the start-up bench and in some mismatch
+samples of the loopback bench it failed with ngspice naming the diode QGD. IGM was held only
+by HBT junctions and a pMOS drain, so it now has a 1 Mohm rppd to VSS (0.7 to 1 uA of its
+67 to 138 uA). That mended ss_cold, but four of the 16 loopback samples and rx_kstab at
+ss_cold still stalled on QGD. The input stage's three HBTs now run without the model's
+self-heating. They heat alike by under 1 K, so their ratio holds, and the chain's gain moved
+by 0.03 dB. The start-up bench starts its ramped chain from 0 V with uic and a 0.2 ns first
+step, and it prints no figure when a ramp fails. The HBT cell keeps its self-heating, since
+its Q1 runs about 1.4 K hotter than Q2, which moves its current by about 2.5 %.
+
+**The replica follower lost its decay.** A 10 pF capacitor on VGCG took about 5 ohm off the
+input's real part, but slowed the replica CG's node so that bias_loop_stable fell to 16.5 to
+18.4 dB at four corners. Back at 2 pF it still gave 18.6 dB at tt. The CG gate now has its
+own 20 kohm and 10 pF inside lna_input, and VGCG keeps 0.5 pF. S11 is the same as with the
+10 pF on VGCG, and the replica loop decays 37 dB or more.
+
+**DET read before it had powered up at ss_cold.** The pad follower's current comes from the
+detector's bias, which now falls as T² towards the cold corner, so DET slewed for about
+550 ns from the detector's enable and the off read came while it still rose (4.9 dB of
+tracking error). At four times the current the follower's VSG then left its pMOS current
+source out of saturation at 1.08 V, which pulled ss_hot to 2.18 dB. The follower and its
+current source are now four times wider as well, which gives 0.92 dB at ss_cold and 1.21 dB
+at ss_hot.
+
 ## Gyrator, second cut
 
 Figures in this section come from the gyrator block bench (`signoff sim signoff/huia_front.toml
