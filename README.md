@@ -194,7 +194,7 @@ largest gain at 2.45 GHz. The times are for one corner on one core of this machi
 | tank_kick | Whole chain, every code, 10 fC into the tank: decay of the ringing from the first 4 ns to 20 to 30 ns | 20 s |
 | rx_tran | Whole chain with the logic, code picked on the same chain with its state register held in RX, then TX to RX through the logic and a -50 dBm tone at ANT: gain | 75 to 160 s |
 | startup | Two whole chains with the logic, one ramped from 0 V in 10 ns, 10 us and 10 ms, one forced: error of the constant-gm cell's and the HBT cell's currents | 90 s |
-| loopback | Whole chain with the logic: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 206 to 253 s in the CI run of fe0accf, with eight runs at a time |
+| loopback | Whole chain with the logic, code picked on the same chain with its state register held in RX: RX gain at -40 dBm, then DET with the loopback off and on: DET change, reported gain, tracking | 230 to 315 s |
 | det_law | Detector and bias cell alone, tone at RX off, then two levels 3 dB apart: DET change, square law, settling, supply current | 30 s |
 | power | Whole chain with the logic in test mode with the loopback on: supply power | 20 s |
 | lna_p1db | LNA core with the bias cell from 50 ohm at RXS: input P1dB | 25 s |

@@ -414,10 +414,16 @@ the run. The feed is 150 ohm and rx_ac's tank sweep now runs to 10 GHz.
 1.08 V. A 142 ohm feed restored 50 mV but lost a mismatch sample's tank, and a wider MCS did
 not help, because the margin is about Vth less the feed's drop. It stays in the headroom row.
 
-**LNA P1dB at ff_cold gave no value.** Without degeneration gm_t expanded by 1 dB at ff_cold,
-and lna_p1db's sweep to -14 dBm never reached a 1 dB compression point. gm_t is now Nx = 7
-over 30 ohm, near the third-order null, which gives -20.6 dBm at ff_cold and -31.4 dBm at
-ss_cold against -29.9 dBm in the second cut.
+**LNA P1dB at ss_cold under -30 dBm (stretch row, open).** Three attempts were run on the
+lna_p1db bench with the input stage's final sizes around them. With gm_t at Nx = 7 and no
+emitter resistor, ss_cold gave -30.71 dBm and ff_cold no value, because gm_t expanded by 1 dB
+and the sweep to -14 dBm never reached a 1 dB compression point. gm_t at Nx = 5 over an
+unbypassed 25 ohm gave -31.15 dBm at ss_cold and still no point at ff_cold, since its current
+fell to 0.37 mA and gm·RE was only 0.34. gm_t at Nx = 7 over 30 ohm (gm·RE about 0.5, near the
+third-order null) gave -20.6 dBm at ff_cold and -31.4 dBm at ss_cold while the stage was designed, and
+-30.64 dBm at ss_cold in the CI run of commit 86990a5, against -29.9 dBm in the second cut. It
+is kept, because a bench that gives no value fails. The gain at ss_cold is 16.9 dB against
+14.0 dB in the second cut, so the tank swings more for the same input.
 
 ## T/R switch, third cut
 
