@@ -79,8 +79,10 @@ The planted start-up fault was caught.
 | Model peak gain against transistors | <= 1 dB | | | | not built |
 | Logic bench failures, reset unknowns, slack, routing | | | | | not built |
 
-The spec check took 1677 s of the run. A crossing run (`doc/crossings.md`) shared the machine
-with it on three cores, so an idle machine takes less. The Python tests passed (93).
+The spec check took 1677 s of the run, with a crossing run (`doc/crossings.md`) on three
+cores beside it. A second `.ci/run` on a clean clone of commit 8570522, which changes only
+documents, gave the same figures on an idle machine in about 22 minutes (spec 1146 s, the
+start-up fault 172 s). The Python tests passed (93) in both.
 
 The input stage is the third cut: gm_c and gm_t are npn13G2 HBTs, R_D is 150 ohm, the CG's
 gate has its own 20 kohm and 10 pF, and the switch has Mtx at 110 um, Mlb at 50 um and Mrxsh at
