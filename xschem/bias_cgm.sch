@@ -519,7 +519,9 @@ C {sg13g2_pr/rppd.sym} 4580 200 0 0 {name=R2 w=0.5e-6 l=75e-6 model=rppd body=VS
 T {VBE of Q1 over R2, 21 uA} 4200 -560 0 0 0.15 0.15 {}
 T {MXA, MXB, MXLA, MXLB, MXT: amplifier
 that holds the top of R2 at X,
-5 uA tail from NB} 4230 250 0 0 0.15 0.15 {}
+5 uA tail from NB; MC: its output
+device, 20 um so that it sources
+VBE/R2 at 1.08 V} 4230 250 0 0 0.15 0.15 {}
 T {CX: 1.2 pF, dominant pole of
 the amplifier loop, well below
 the pole at the top of R2} 4110 0 0 0 0.15 0.15 {}

@@ -5,6 +5,11 @@ V {}
 S {}
 E {}
 T {While EN is low every node is held by a small switch, so the disabled detector has no floating node and draws no current.} -100 -620 0 0 0.25 0.25 {}
+T {MIP, MIN: enable inverter for ENB,
+minimum size, it drives only gates} 80 -110 0 0 0.15 0.15 {}
+T {CWG1: gate wire of MD1} 840 0 0 0 0.15 0.15 {}
+T {MD2: the second driven device,
+equal to MD1, tied to VB} 1050 100 0 0 0.15 0.15 {}
 N -100 -500 2700 -500 {lab=VDD}
 N -100 500 2700 500 {lab=VSS}
 C {iopin.sym} -100 -500 0 1 {name=p4 lab=VDD}

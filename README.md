@@ -91,7 +91,10 @@ I_PTAT²/I_flat current. Its line-by-line noise and the review of the cut are in
 `doc/design_review.rst`, and each attempt is in `doc/failures.md`. What the plan asked and the
 design does not yet give (the HBT mirror's 2 % match, the input's 45 to 58 ohm window, the
 HBT cell's current budget, the detector's 0.2 dB mismatch line, the LNA's P1dB at ss_cold,
-headroom and the code steps) is listed in `signoff/pending`.
+headroom and the code steps) is listed in `signoff/pending`. So are two things read off this
+run's waveforms afterwards: DET is still settling by 0.25 to 1.59 mV when the loopback bench
+reads it with the loopback on, and the gyrator's f0 moves so far over the mismatch samples
+that samples 1 to 4 pick code 0, with only 14 MHz of cover left in sample 1.
 
 The input stage's three HBTs are simulated without the model's self-heating. With it, the
 chain's operating point stalled on the HBT diode at ss_cold and in some mismatch samples.

@@ -519,6 +519,19 @@ source out of saturation at 1.08 V, which pulled ss_hot to 2.18 dB. The follower
 current source are now four times wider as well, which gives 0.92 dB at ss_cold and 1.21 dB
 at ss_hot.
 
+**DET not fully settled at the loopback-on read (open).** Read back from the CI run's
+waveforms, DET still rises through the read window with a time constant of 36 to 54 ns. Fitted
+to its last 40 ns it has 0.25 mV (ff_hot) to 1.59 mV (ss_cold) left against changes of 11.85
+to 22.37 mV, so the reported gain reads 0.1 to 0.4 dB low. The scale constant takes the tt
+part (0.18 dB), and the tracking figures carry up to about 0.22 dB of it. The new readout's
+output node settles more slowly than the second cut's. A longer timeline, or a faster DO
+node, is the fix, and the scale constant must then be renewed. Listed as loopback_settling.
+
+**Trim codes at the edge in mismatch samples (found, not mended).** In the CI run the
+gyrator's f0 moved so far between samples that samples 1 to 4 pick code 0, and in sample 1
+code 0 sits at 2.436 GHz, which leaves 14 MHz of cover. The gyrator is unchanged in
+this cut. Listed as trim_mismatch.
+
 ## Gyrator, second cut
 
 Figures in this section come from the gyrator block bench (`signoff sim signoff/huia_front.toml
